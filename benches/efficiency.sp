@@ -1,0 +1,32 @@
+akane-pump efficiency bench
+* ===========================================================================
+* efficiency.sp  macro share of the efficiency figure
+* ===========================================================================
+
+.include ../cells/power_stage.spice
+.include ../cells/gate_driver.spice
+.include ../cells/divider.spice
+.include ../cells/comparator_core.spice
+.include ../cells/akane_pump.spice
+.include fixture.inc
+
+.param vddio=3.0 iload=500u
+.ic v(vout)=1.2
+.tran 0.1n 6u
+
+.save v(vout) v(xdut.phase) v(vddio_pad) v(vdd_pad) i(vvddio) i(vvdd) i(vload)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vout = v(vout)
+let iload = i(vload)
+let vddio = v(vddio_pad)
+let vdd = v(vdd_pad)
+let ivddio = -i(vvddio)
+let ivdd = -i(vvdd)
+let phase = v(xdut.phase)
+wrdata efficiency.dat vout iload vddio ivddio vdd ivdd phase
+.endc
+.end

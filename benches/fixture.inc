@@ -1,0 +1,40 @@
+* ===========================================================================
+* fixture.inc  supplies, clock, reference and load around the macro
+* ===========================================================================
+
+.param iload=0 en_rise=50n en_fall=1 en_rise2=2
+
+* supplies
+vvddio vddio_pad 0 {vddio}
+rvddio vddio_pad vddio 0.3
+cvddio vddio 0 200p
+vvdd   vdd_pad   0 {vdd}
+rvdd   vdd_pad   vdd 1
+cvdd   vdd 0 50p
+
+* reference
+vvref vref_pad 0 0.8
+rvref vref_pad vref 5k
+cvref vref 0 1p
+
+* bias current, switched with EN
+* The platform's source is modelled as 1 uA in parallel with 10 Meg.
+iiref vdd_pad iref pwl(0 0 {en_rise} 0 {en_rise+1n} 1u {en_fall} 1u {en_fall+1n} 0 {en_rise2} 0 {en_rise2+1n} 1u)
+riref vdd_pad iref 10meg
+ciref iref 0 0.2p
+
+* enable and clock
+ven  en_pad 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0 {en_rise2} 0 {en_rise2+1n} {vdd})
+ren  en_pad en 1k
+cen  en 0 5f
+vclk clk_pad 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+rclk clk_pad clk 100
+
+* load
+cout  vout esr 1n
+resr  esr 0 20m
+vload vout load_sense 0
+iload load_sense 0 {iload}
+
+xdut vddio vdd 0 vout vref iref clk en ready akane_pump
+cready ready 0 20f

@@ -1,0 +1,22 @@
+akane-pump load-step bench
+* ===========================================================================
+* load_step.sp  0 to 500 uA and back, 10 ns edges
+* ===========================================================================
+
+.include ../cells/power_stage.spice
+.include ../cells/gate_driver.spice
+.include ../cells/divider.spice
+.include ../cells/comparator_core.spice
+.include ../cells/akane_pump.spice
+.include fixture.inc
+
+* The fixture's constant sink is replaced by the step.
+.param vddio=3.3 iload=0
+istep vout 0 pwl(0 0 3u 0 3.01u 500u 5u 500u 5.01u 0)
+.ic v(vout)=1.2
+.tran 0.1n 7u
+
+.save v(vout)
+.meas tran vout_min min v(vout) from=2.9u to=7u
+.meas tran vout_max max v(vout) from=2.9u to=7u
+.end

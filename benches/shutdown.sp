@@ -1,0 +1,27 @@
+akane-pump shutdown bench
+* ===========================================================================
+* shutdown.sp  macro share of the shutdown current
+* ===========================================================================
+
+.include ../cells/power_stage.spice
+.include ../cells/gate_driver.spice
+.include ../cells/divider.spice
+.include ../cells/comparator_core.spice
+.include ../cells/akane_pump.spice
+.include fixture.inc
+
+* EN never rises; the clock keeps running into the clock gate.
+.param vddio=3.6 iload=0 en_rise=1
+.tran 0.1n 1.5u
+
+.save i(vvddio) i(vvdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let ivddio = -i(vvddio)
+let ivdd = -i(vvdd)
+wrdata shutdown.dat ivddio ivdd
+.endc
+.end

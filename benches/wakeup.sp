@@ -1,0 +1,28 @@
+akane-pump wake-up bench
+* ===========================================================================
+* wakeup.sp  enable to READY from VOUT at 0 V
+* ===========================================================================
+
+.include ../cells/power_stage.spice
+.include ../cells/gate_driver.spice
+.include ../cells/divider.spice
+.include ../cells/comparator_core.spice
+.include ../cells/akane_pump.spice
+.include fixture.inc
+
+.param vddio=3.3 en_rise=100n
+.ic v(vout)=0
+.tran 0.1n 5u
+
+.save v(vout) v(ready) v(xdut.phase)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vout = v(vout)
+let ready = v(ready)
+let phase = v(xdut.phase)
+wrdata wakeup.dat vout ready phase
+.endc
+.end

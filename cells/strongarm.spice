@@ -1,0 +1,42 @@
+* ===========================================================================
+* strongarm.spice  StrongARM latch with NAND set-reset hold
+* ===========================================================================
+
+.subckt strongarm VDD VSS CLK INP INN DEC
+
+* clocked tail
+xm0  tail  CLK  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.29p  as=0.58p  pd=2.58u ps=5.16u
+
+* input pair, long L for a low threshold near 0.5 V common mode
+xm1  dp    INP  tail VSS sg13_lv_nmos w=0.4u l=0.4u  ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
+xm2  dn    INN  tail VSS sg13_lv_nmos w=0.4u l=0.4u  ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
+
+* cross-coupled inverters
+xm3  outm  outp dp   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm4  outp  outm dn   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm5  outm  outp VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm6  outp  outm VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* reset switches
+xm7  outm  CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm8  outp  CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm9  dp    CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm10 dn    CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
+* set-reset latch, set by outm low
+xm11 DEC   outm VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm12 DEC   decb VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm13 DEC   outm s1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm14 s1    decb VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm15 decb  outp VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm16 decb  DEC  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm17 decb  outp s2   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xm18 s2    DEC  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* wire loads
+cw_outm outm VSS 1f
+cw_outp outp VSS 1f
+cw_dec  DEC  VSS 1f
+cw_decb decb VSS 0.5f
+
+.ends strongarm

@@ -1,0 +1,158 @@
+.. ===========================================================================
+.. design_review.rst  review findings and what covers them
+.. ===========================================================================
+
+==============================
+akane-pump design review table
+==============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit was drawn, by hand calculation and
+small behavioural models. Each finding is listed below with its failing case,
+its severity, the fix taken (or the reason for none) and the bench or run that
+covers it. Row names refer to signoff/akane_pump.toml and its included limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast corner, 3.6 V, 300 and 500 uA. A controller on the falling clock
+       edge and a 7 ns transfer left half a transfer for the next decision,
+       so two transitions in a row reached 1.29 to 1.33 V.
+     - serious
+     - Controller clocked by CLKD, the latch clock delayed by a replica of the
+       decision time. Switches at most 50 ohm at the slow corner. Preamplifier
+       gain 10 to 20 with a short output time constant.
+     - regulation_max and wakeup_window_max at every corner. Project rows
+       regulation_slow_3v6_min and regulation_slow_3v6_max.
+   * - R2
+     - A PMOS latch pair at 1.08 V, -40 C has its gates only about 0.53 V
+       below VDD, under its threshold, and DEC takes 8 to 10 ns.
+     - serious
+     - NMOS input pair of long L in the StrongARM latch.
+     - Block bench latch_delay at the slow corner. The whole-circuit rows.
+   * - R3
+     - Slow corner, 2.7 V, 500 uA from 0 V. The output settles at 1.18 to
+       1.19 V, below target, so a READY that waits for an above-target
+       decision never rises.
+     - serious
+     - READY also rises 120 clocks after EN.
+     - Project rows wakeup_slow_500u, wakeup_slow_500u_window_min and
+       wakeup_slow_500u_window_max.
+   * - R4
+     - Fast corner, no load. EN falls right after a transition and rises
+       1 us later. Switches that close without a trip add 58 mV and reach
+       1.32 V with READY high.
+     - serious
+     - RUN rises only together with a trip. The first closure after any
+       restart is phase A (see S3 below).
+     - Project row restart_after_transition_max (bench restart).
+   * - R5
+     - A level shifter sized at VDDIO 2.7 V freezes at VDDIO 3.6 V with VDD
+       1.08 V, -40 C, because the PMOS it must overpower is up to 2.5 times
+       stronger there.
+     - serious
+     - Shifters sized at VDD 1.08 V, VDDIO 3.6 V, -40 C, ss. The sf crossing
+       is run once outside CI.
+     - Project row shifter_delay_slow_3v6 (bench shifter_delay).
+   * - R6
+     - At VDDIO 3.6 V the switches see 3.6 V gate to source or gate to drain,
+       above the 3.3 V rating of the kit's HV gate oxide.
+     - serious
+     - Kept. The kit's I/O cells use the same devices at a 3.6 V pad supply.
+       Switch lengths stay at 0.6 um (NMOS) and 0.5 um (PMOS).
+     - The regulation bench prints hv_vgs_max, hv_vgd_max and hv_vds_max at
+       every corner.
+   * - R7
+     - Typical, no load. Wake-up counters that keep clocking add about 13 uA,
+       which puts the quiescent total at 37 to 41 uA.
+     - serious
+     - At most six flip-flops always clocked. Wake-up counters behind one
+       kit clock gate, closed after READY. The controller current is
+       simulated on its mapped netlist.
+     - quiescent row, with iq_ctrl_ua printed beside iq_analog_ua.
+   * - R8
+     - No load. One transition comes about every 12 us, so a 4 to 6 us run
+       holds one transition at its start and reads the ripple low.
+     - serious
+     - No-load runs last 16 us. The regulation window must hold a
+       transition or the measurement fails. Quiescent current is averaged
+       between two trips.
+     - regulation at 0 uA at every corner, quiescent, tests/test_measure.py.
+   * - M1
+     - Gate charge of 1.5 pF brings typical efficiency down to about 62 %.
+     - minor
+     - Switch gates held to 1.0 pF in all.
+     - efficiency, efficiency_stretch, block bench switch_resistance.
+   * - M2
+     - The clock gate's inverters take about 0.6 uA in shutdown.
+     - minor
+     - Shutdown budget corrected to about 1.1 uA against 2 uA.
+     - shutdown.
+   * - M3
+     - VDDIO rises while VDD is absent and a shifter powers up at random,
+       leaving the stage in phase A.
+     - minor
+     - The RUN shifter defaults off without VDD.
+     - Block bench power_up, run once outside CI.
+   * - M4
+     - With the clock stopped at 500 uA, VOUT leaves the window in about
+       0.2 us while READY stays high.
+     - minor
+     - None in the circuit, because one comparator cannot tell a collapse
+       from the normal 1.19 V at 2.7 V and full load. The datasheet states
+       that READY is sticky and needs the clock.
+     - Datasheet.
+   * - M5
+     - CI time of about 200 core-minutes.
+     - minor
+     - Offset by bisection on short ramps, short controller runs, faults aimed
+       at short benches, CPU time of each bench reported.
+     - The CI log.
+
+2. Findings of the second reading
+=================================
+
+A second reading of the plan and the specification raised the three cases
+below. None of them had been simulated when they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each A to B transition at VDDIO 3.6 V drops VDDIO - 2 VOUT across S3
+       and S4 in series and pulls BOT below the substrate, up to -1.8 V early
+       in wake-up. The n+ drains of S2 and S4 then inject into the substrate.
+       No row sees it.
+     - serious
+     - S4 closes before S3 and is the stronger switch.
+     - Project row bot_undershoot_fast_min (bench bot_undershoot).
+   * - S2
+     - READY rises 120 clocks after EN even when VOUT is near 0 V, for
+       example with the pad supply still absent.
+     - serious
+     - Not built yet. The timeout must be qualified by a second, lower trip
+       point of the divider.
+     - Listed in signoff/pending.
+   * - S3
+     - Leakage in shutdown charges CF towards VDDIO, and a first closure in
+       phase B then adds about 130 mV.
+     - serious
+     - PHASE is held at A while RUN is low, and the first trip raises RUN
+       without toggling PHASE.
+     - Project rows restart_cf_charged_min and restart_cf_charged_max
+       (bench restart), and the controller testbench.

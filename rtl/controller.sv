@@ -1,0 +1,96 @@
+// ===========================================================================
+// controller.sv  pulse-frequency and wake-up controller
+// ===========================================================================
+
+`timescale 1ns/1ps
+
+module controller (
+  input  logic clkd,
+  input  logic en,
+  input  logic dec,
+  output logic phase,
+  output logic run,
+  output logic ready
+);
+
+  // ---------------------------------------------------------------------------
+  // Wake-up schedule, in CLKD edges after EN rises
+  // ---------------------------------------------------------------------------
+  // The wake counter starts two edges late (synchroniser) and counts from the
+  // third edge, so each edge number below is the counter value plus three.
+  localparam int SettleEdges    = 24;
+  localparam int SoftStartEdges = 20;
+  localparam int TimeoutEdges   = 120;
+  localparam int CountOffset    = 3;
+
+  localparam logic [6:0] SoftStartCount = 7'(SettleEdges + 1 - CountOffset);
+  localparam logic [6:0] FreeCount      = 7'(SettleEdges + SoftStartEdges + 1 - CountOffset);
+  localparam logic [6:0] TimeoutCount   = 7'(TimeoutEdges - CountOffset);
+
+  // EN synchroniser
+  logic sync_first;
+  logic awake;
+
+  always_ff @(posedge clkd or negedge en)
+    if (!en) begin
+      sync_first <= 1'b0;
+      awake      <= 1'b0;
+    end else begin
+      sync_first <= 1'b1;
+      awake      <= sync_first;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Gated wake-up domain
+  // ---------------------------------------------------------------------------
+  logic       wake_clock;
+  logic [6:0] wake_count;
+  logic       last_accept;
+
+  sg13g2_lgcp_1 u_wake_clock_gate (
+    .GCLK (wake_clock),
+    .CLK  (clkd),
+    .GATE (awake & ~ready)
+  );
+
+  logic settling;
+  logic soft_start;
+  logic timeout;
+  logic accept;
+
+  assign settling   = wake_count < SoftStartCount;
+  assign soft_start = ~settling & (wake_count < FreeCount);
+  assign timeout    = wake_count >= TimeoutCount;
+
+  // At most one transition every two edges during soft-start. The decode reads
+  // the frozen counter after READY, which is always past soft-start.
+  assign accept = awake & dec & ~settling & ~(soft_start & last_accept);
+
+  always_ff @(posedge wake_clock or negedge en)
+    if (!en) begin
+      wake_count  <= '0;
+      last_accept <= 1'b0;
+    end else begin
+      wake_count  <= wake_count + 7'd1;
+      last_accept <= accept;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Pulse-frequency gating and READY
+  // ---------------------------------------------------------------------------
+  // PHASE is forced to A while RUN is low, and the first accepted trip only
+  // raises RUN, so the first closure after any restart is phase A.
+  always_ff @(posedge clkd or negedge en)
+    if (!en) begin
+      run   <= 1'b0;
+      phase <= 1'b0;
+      ready <= 1'b0;
+    end else begin
+      if (accept)
+        run <= 1'b1;
+      phase <= run & (phase ^ accept);
+      if (awake & ((~settling & ~soft_start & ~dec) | timeout))
+        ready <= 1'b1;
+    end
+
+endmodule

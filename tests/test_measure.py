@@ -1,0 +1,144 @@
+# ===========================================================================
+# test_measure.py  known answers for the bench measurements
+# ===========================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+
+
+def run(*words):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "measure.py"), *map(str, words)],
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures
+
+
+# ---------------------------------------------------------------------------
+# Regulation window
+# ---------------------------------------------------------------------------
+
+def test_window_is_the_last_two_microseconds():
+    figures = measure.regulation(measure.load(CASES / "regulation_window.dat"), 2e-6, 0.6)
+    assert figures["vout_min"] == pytest.approx(1.16, abs=1e-9)
+    assert figures["vout_max"] == pytest.approx(1.24, abs=1e-9)
+    assert figures["transitions"] == 1
+
+
+def test_window_with_the_peak_before_the_dip():
+    figures = measure.regulation(measure.load(CASES / "regulation_reversed.dat"), 2e-6, 0.6)
+    assert figures["vout_min"] == pytest.approx(1.16, abs=1e-9)
+    assert figures["vout_max"] == pytest.approx(1.24, abs=1e-9)
+    assert figures["transitions"] == 1
+
+
+def test_window_without_a_transition_fails():
+    with pytest.raises(measure.MeasureError, match="no transition"):
+        measure.regulation(measure.load(CASES / "regulation_no_transition.dat"), 2e-6, 0.6)
+
+
+def test_window_end_points_are_interpolated():
+    columns = measure.load(CASES / "regulation_window.dat")
+    low, high = measure.extremes(columns["time"], columns["vout"], 2.2e-6, 2.8e-6)
+    assert low == pytest.approx(1.17, abs=1e-9)
+    assert high == pytest.approx(1.17 + 0.07 * 0.5, abs=1e-9)
+
+
+def test_regulation_command_prints_figures():
+    code, figures = run("regulation", CASES / "regulation_window.dat")
+    assert code == 0
+    assert figures == {"vout_min": 1.16, "vout_max": 1.24, "transitions": 1}
+
+
+# ---------------------------------------------------------------------------
+# Efficiency and supply currents
+# ---------------------------------------------------------------------------
+
+def test_efficiency_counts_both_rails_between_transitions():
+    figures = measure.efficiency(measure.load(CASES / "efficiency_steps.dat"), 0.6, 0.0, 0.0)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 600 / (750 + 12), rel=1e-9)
+    assert figures["transitions"] == 4
+
+
+def test_efficiency_adds_outside_power():
+    figures = measure.efficiency(measure.load(CASES / "efficiency_steps.dat"), 0.6, 0.0, 12e-6)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 600 / (750 + 12 + 12), rel=1e-9)
+
+
+def test_efficiency_with_too_few_transitions_fails():
+    with pytest.raises(measure.MeasureError, match="at least 3"):
+        measure.efficiency(measure.load(CASES / "efficiency_steps.dat"), 0.6, 2.0e-6, 0.0)
+
+
+def test_quiescent_is_taken_between_the_last_two_trips():
+    figures = measure.between_trips(measure.load(CASES / "quiescent_trips.dat"), 0.6, 0.0)
+    assert figures["iq_analog_ua"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["trip_period_us"] == pytest.approx(13.05 - 4.95, rel=1e-6)
+
+
+def test_shutdown_average_from_start():
+    figures = measure.average_supply(measure.load(CASES / "quiescent_trips.dat"), 5.0e-6)
+    assert figures["ishdn_analog_ua"] == pytest.approx(30.0, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Wake-up and stress
+# ---------------------------------------------------------------------------
+
+def test_wakeup_times_ready_from_enable():
+    figures = measure.wakeup(measure.load(CASES / "wakeup_ready.dat"), 0.6, 0.1e-6)
+    assert figures["t_ready_us"] == pytest.approx(2.35 - 0.1, rel=1e-9)
+    assert figures["vout_min_ready"] == pytest.approx(1.12, abs=1e-9)
+    assert figures["vout_max_ready"] == pytest.approx(1.26, abs=1e-9)
+
+
+def test_wakeup_without_ready_fails():
+    with pytest.raises(measure.MeasureError, match="never rose"):
+        measure.wakeup(measure.load(CASES / "regulation_no_transition.dat") | {"ready": [0.0] * 4}, 0.6, 0.0)
+
+
+def test_stress_takes_magnitudes_of_each_pair():
+    columns = measure.load(CASES / "regulation_window.dat")
+    figures = measure.stress(columns, ["s1:vout,phase,0", "s2:0,vout,phase"])
+    assert figures["hv_vgs_max"] == pytest.approx(1.3, abs=1e-9)
+    assert figures["hv_vgd_max"] == pytest.approx(1.3, abs=1e-9)
+    assert figures["hv_vds_max"] == pytest.approx(1.3, abs=1e-9)
+
+
+def test_stress_picks_the_larger_of_unequal_devices_in_either_order():
+    columns = {"time": [0.0, 1.0], "a": [0.0, 2.0], "b": [0.0, 3.0]}
+    first = measure.stress(columns, ["m1:0,a,0", "m2:0,b,0"])
+    second = measure.stress(columns, ["m2:0,b,0", "m1:0,a,0"])
+    assert first["hv_vgs_max"] == second["hv_vgs_max"] == 3.0
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, words", [("missing.dat", "no such file"), ("garbled.dat", "not a number"),
+                                         ("ragged.dat", "3 names")])
+def test_bad_files_fail(name, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.load(CASES / name)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(measure.MeasureError, match="no vector ready"):
+        measure.wakeup(measure.load(CASES / "regulation_window.dat"), 0.6, 0.0)
+
+
+def test_command_fails_on_garbled_input():
+    code, figures = run("regulation", CASES / "garbled.dat")
+    assert code != 0 and figures == {}

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# measure.py  window, efficiency and supply-current measurements
+# ===========================================================================
+"""Measurements on ngspice wrdata files, used by the benches.
+
+Each command reads one file written with ``set wr_singlescale`` and
+``set wr_vecnames`` and prints figures as ``name = value``. Anything that
+cannot be measured raises MeasureError, and the command exits non-zero.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Waveform file
+# ---------------------------------------------------------------------------
+
+def load(path):
+    """Columns of a wrdata file as {name: [values]}, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    names = lines[0]
+    if names[0].lower() != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the first line must name time and each vector once")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns["time"] = columns.pop(names[0])
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no vector {name}; there are {', '.join(columns)}")
+    return columns[name]
+
+
+# ---------------------------------------------------------------------------
+# Primitives
+# ---------------------------------------------------------------------------
+
+def crossings(time, values, level):
+    """Times at which values cross level, either way, linearly interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) or (before >= 0 > after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def extremes(time, values, start, stop):
+    """Lowest and highest value over [start, stop], end points interpolated."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    inside += [interpolate(time, values, start), interpolate(time, values, stop)]
+    return min(inside), max(inside)
+
+
+def interpolate(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (moment - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"{moment:g} s lies after the run")
+
+
+def mean(time, values, start, stop):
+    """Time average of values over [start, stop], by the trapezoid rule."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    points = [(start, interpolate(time, values, start))]
+    points += [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
+    points.append((stop, interpolate(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def product(first, second):
+    return [a * b for a, b in zip(first, second)]
+
+
+# ---------------------------------------------------------------------------
+# Bench measurements
+# ---------------------------------------------------------------------------
+
+def regulation(columns, span, level):
+    """Lowest and highest VOUT over the last span seconds, which must hold a transition."""
+    time = column(columns, "time")
+    stop = time[-1]
+    start = stop - span
+    transitions = [moment for moment in crossings(time, column(columns, "phase"), level) if start <= moment <= stop]
+    if not transitions:
+        raise MeasureError(f"no transition in the last {span * 1e6:g} us, so the window says nothing of regulation")
+    low, high = extremes(time, column(columns, "vout"), start, stop)
+    return {"vout_min": low, "vout_max": high, "transitions": len(transitions)}
+
+
+def transitions_between(columns, level, start):
+    time = column(columns, "time")
+    found = [moment for moment in crossings(time, column(columns, "phase"), level) if moment >= start]
+    return found
+
+
+def efficiency(columns, level, start, extra_watts):
+    """Output over input power between the first and last transition after start."""
+    found = transitions_between(columns, level, start)
+    if len(found) < 3:
+        raise MeasureError(f"{len(found)} transitions after {start * 1e6:g} us; efficiency needs at least 3")
+    begin, end = found[0], found[-1]
+    time = column(columns, "time")
+    output = mean(time, product(column(columns, "vout"), column(columns, "iload")), begin, end)
+    supply = mean(time, product(column(columns, "vddio"), column(columns, "ivddio")), begin, end)
+    supply += mean(time, product(column(columns, "vdd"), column(columns, "ivdd")), begin, end)
+    supply += extra_watts
+    if supply <= 0 or output <= 0:
+        raise MeasureError(f"input {supply:g} W and output {output:g} W cannot make an efficiency")
+    return {"efficiency_pct": 100 * output / supply, "p_out_uw": output * 1e6, "p_in_uw": supply * 1e6,
+            "transitions": len(found)}
+
+
+def between_trips(columns, level, start):
+    """Supply current from both rails averaged between the last two transitions."""
+    found = transitions_between(columns, level, start)
+    if len(found) < 2:
+        raise MeasureError(f"{len(found)} transitions after {start * 1e6:g} us; the average needs two")
+    begin, end = found[-2], found[-1]
+    time = column(columns, "time")
+    total = [a + b for a, b in zip(column(columns, "ivddio"), column(columns, "ivdd"))]
+    return {"iq_analog_ua": mean(time, total, begin, end) * 1e6,
+            "ivddio_ua": mean(time, column(columns, "ivddio"), begin, end) * 1e6,
+            "ivdd_ua": mean(time, column(columns, "ivdd"), begin, end) * 1e6,
+            "trip_period_us": (end - begin) * 1e6}
+
+
+def average_supply(columns, start):
+    time = column(columns, "time")
+    if start >= time[-1]:
+        raise MeasureError(f"the run ends before {start * 1e6:g} us")
+    ivddio = mean(time, column(columns, "ivddio"), start, time[-1])
+    ivdd = mean(time, column(columns, "ivdd"), start, time[-1])
+    return {"ishdn_analog_ua": (ivddio + ivdd) * 1e6, "ivddio_ua": ivddio * 1e6, "ivdd_ua": ivdd * 1e6}
+
+
+def wakeup(columns, level, enable_at):
+    """Enable to READY, then VOUT's extremes from READY to the end of the run."""
+    time = column(columns, "time")
+    rising = [moment for moment in crossings(time, column(columns, "ready"), level) if moment > enable_at]
+    if not rising:
+        raise MeasureError("READY never rose")
+    ready_at = rising[0]
+    low, high = extremes(time, column(columns, "vout"), ready_at, time[-1])
+    return {"t_ready_us": (ready_at - enable_at) * 1e6, "vout_min_ready": low, "vout_max_ready": high}
+
+
+def stress(columns, devices):
+    """Largest |VGS|, |VGD| and |VDS| over the listed devices (name: drain gate source)."""
+    worst = {"hv_vgs_max": 0.0, "hv_vgd_max": 0.0, "hv_vds_max": 0.0}
+    for device in devices:
+        name, nodes = device.split(":")
+        drain, gate, source = (column(columns, node) if node != "0" else None for node in nodes.split(","))
+        zero = [0.0] * len(columns["time"])
+        drain, gate, source = (node if node is not None else zero for node in (drain, gate, source))
+        worst["hv_vgs_max"] = max(worst["hv_vgs_max"], max(abs(g - s) for g, s in zip(gate, source)))
+        worst["hv_vgd_max"] = max(worst["hv_vgd_max"], max(abs(g - d) for g, d in zip(gate, drain)))
+        worst["hv_vds_max"] = max(worst["hv_vds_max"], max(abs(d - s) for d, s in zip(drain, source)))
+    return worst
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("what", choices=["regulation", "efficiency", "quiescent", "shutdown", "wakeup", "stress"])
+    parser.add_argument("file")
+    parser.add_argument("--span", type=float, default=2e-6, help="window at the end of the run, s")
+    parser.add_argument("--level", type=float, default=0.6, help="logic threshold of phase and ready, V")
+    parser.add_argument("--start", type=float, default=0.0, help="ignore transitions before this time, s")
+    parser.add_argument("--extra-watts", type=float, default=0.0, help="power drawn outside the simulated deck")
+    parser.add_argument("--device", action="append", default=[], help="NAME:DRAIN,GATE,SOURCE for stress")
+    args = parser.parse_args(argv)
+    try:
+        columns = load(args.file)
+        if args.what == "regulation":
+            figures = regulation(columns, args.span, args.level)
+        elif args.what == "efficiency":
+            figures = efficiency(columns, args.level, args.start, args.extra_watts)
+        elif args.what == "quiescent":
+            figures = between_trips(columns, args.level, args.start)
+        elif args.what == "shutdown":
+            figures = average_supply(columns, args.start)
+        elif args.what == "wakeup":
+            figures = wakeup(columns, args.level, args.start)
+        else:
+            if not args.device:
+                raise MeasureError("stress needs at least one --device")
+            figures = stress(columns, args.device)
+    except MeasureError as error:
+        print(f"measure.py {args.what}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# netlist_to_spice.py  mapped Verilog netlist to SPICE subcircuit
+# ===========================================================================
+
+import argparse
+import os
+import re
+import sys
+
+POWER_PINS = ("VDD", "VSS")
+OUTPUT_PINS = ("Q", "Q_N", "X", "Y", "Z", "GCLK", "L_HI", "L_LO")
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
+NET = re.compile(rf"^({IDENTIFIER})\s*(\[\s*\d+\s*\])?$")
+INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
+PIN = re.compile(rf"^\.({IDENTIFIER})\s*\((.*)\)$", re.S)
+DECLARATION = re.compile(rf"^(input|output|inout|wire)\s+(\[\s*\d+\s*:\s*\d+\s*\]\s*)?({IDENTIFIER})$")
+MODULE = re.compile(rf"^module\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Kit cells
+# ---------------------------------------------------------------------------
+def read_cell_ports(path):
+    ports = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 2 and fields[0].lower() == ".subckt":
+                ports[fields[1]] = fields[2:]
+    if not ports:
+        raise NetlistError(f"{path}: no .subckt found")
+    return ports
+
+
+# ---------------------------------------------------------------------------
+# Verilog statements
+# ---------------------------------------------------------------------------
+def statements(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    body = text.strip()
+    if not body.endswith("endmodule"):
+        raise NetlistError("netlist does not end with endmodule")
+    body = body[: -len("endmodule")]
+    if "endmodule" in body:
+        raise NetlistError("exactly one module is expected")
+    parts = [part.strip() for part in body.split(";")]
+    if parts[-1]:
+        raise NetlistError(f"statement without semicolon: {parts[-1][:60]!r}")
+    return parts[:-1]
+
+
+def spice_name(net, declared=None):
+    match = NET.match(net.strip())
+    if not match:
+        raise NetlistError(f"unsupported connection {net!r}")
+    base, index = match.groups()
+    if declared is not None:
+        if base not in declared:
+            raise NetlistError(f"net {base} is not declared")
+        if (index is None) != (declared[base] is None):
+            raise NetlistError(f"net {net.strip()} does not match the width of {base}")
+    name = re.sub(r"[^A-Za-z0-9_]", "_", base.lstrip("\\"))
+    if index:
+        name += "_" + index.strip("[] ")
+    return name
+
+
+def parse(text, cell_ports):
+    items = [" ".join(item.split()) for item in statements(text)]
+    if not items:
+        raise NetlistError("empty netlist")
+
+    header = MODULE.match(items[0])
+    if not header:
+        raise NetlistError(f"expected a module header, got {items[0][:60]!r}")
+    module_ports = [port.strip() for port in header.group(2).split(",")]
+
+    directions = {}
+    declared = {}
+    cells = []
+    for item in items[1:]:
+        declaration = DECLARATION.match(item)
+        if declaration:
+            kind, width, name = declaration.groups()
+            if kind != "wire":
+                if width:
+                    raise NetlistError(f"port {name} is a bus, split the ports first")
+                directions[name] = kind
+            declared[name] = width
+            continue
+        if item.startswith("assign "):
+            raise NetlistError(f"assign is not supported (insert a buffer): {item[:60]!r}")
+        if not INSTANCE.match(item):
+            raise NetlistError(f"unparsed statement: {item[:60]!r}")
+        cells.append(item)
+
+    instances = []
+    for item in cells:
+        cell, name, connections = INSTANCE.match(item).groups()
+        if cell not in cell_ports:
+            raise NetlistError(f"unknown cell {cell} ({name})")
+        pins = {}
+        for connection in filter(None, (part.strip() for part in connections.split(","))):
+            pin = PIN.match(connection)
+            if not pin:
+                raise NetlistError(f"{name}: positional or garbled connection {connection!r}")
+            net = pin.group(2).strip()
+            pins[pin.group(1)] = spice_name(net, declared) if net else ""
+        instances.append((name, cell, pins))
+
+    for port in module_ports:
+        if port not in directions:
+            raise NetlistError(f"port {port} has no direction")
+    return header.group(1), module_ports, instances
+
+
+# ---------------------------------------------------------------------------
+# SPICE text
+# ---------------------------------------------------------------------------
+def to_spice(text, cell_ports, subckt, source):
+    module, ports, instances = parse(text, cell_ports)
+    lines = [
+        f"* generated by tools/netlist_to_spice.py from {source} (module {module})",
+        f".subckt {subckt} {' '.join(spice_name(port) for port in ports)} {' '.join(POWER_PINS)}",
+    ]
+    used_names = set()
+    for name, cell, pins in instances:
+        instance = "x" + spice_name(name)
+        if instance in used_names:
+            raise NetlistError(f"instance name {instance} is not unique")
+        used_names.add(instance)
+        unknown = set(pins) - set(cell_ports[cell])
+        if unknown:
+            raise NetlistError(f"{name}: {cell} has no pin {', '.join(sorted(unknown))}")
+        nodes = []
+        for pin in cell_ports[cell]:
+            if pin in POWER_PINS:
+                nodes.append(pin)
+            elif pin in pins and pins[pin]:
+                nodes.append(pins[pin])
+            elif pin in OUTPUT_PINS:
+                nodes.append(f"{instance}_{pin}_open")
+            else:
+                raise NetlistError(f"{name}: input {pin} of {cell} is not connected")
+        lines.append(f"{instance} {' '.join(nodes)} {cell}")
+    lines.append(f".ends {subckt}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist")
+    parser.add_argument("output")
+    parser.add_argument("--subckt", default="controller_mapped")
+    parser.add_argument("--cells", help="kit stdcell SPICE (default from PDK_ROOT)")
+    args = parser.parse_args(argv)
+
+    cells = args.cells
+    if cells is None:
+        if "PDK_ROOT" not in os.environ:
+            parser.error("PDK_ROOT is not set and --cells is not given")
+        cells = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
+    try:
+        with open(args.netlist) as handle:
+            text = handle.read()
+        spice = to_spice(text, read_cell_ports(cells), args.subckt, args.netlist)
+    except (OSError, NetlistError) as error:
+        print(f"netlist_to_spice: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(spice)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
