@@ -11,7 +11,9 @@ akane-pump efficiency bench
 .include fixture.inc
 
 .param vddio=3.0 iload=500u
-.ic v(vout)=1.2
+* The flying capacitor starts as phase A leaves it. With every switch open,
+* only leakage holds its plates, and the operating point fails when cold.
+.ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
 .tran 0.1n 6u
 
 .save v(vout) v(xdut.phase) v(vddio_pad) v(vdd_pad) i(vvddio) i(vvdd) i(vload)

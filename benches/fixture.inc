@@ -31,10 +31,12 @@ vclk clk_pad 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
 rclk clk_pad clk 100
 
 * load
+* The sink has the compliance of a real load: its current fades below about
+* 0.1 V, so a domain that is still dead is not pulled under ground.
 cout  vout esr 1n
 resr  esr 0 20m
 vload vout load_sense 0
-iload load_sense 0 {iload}
+bload load_sense 0 i=iload*(1-exp(-max(v(load_sense),0)/0.05))
 
 xdut vddio vdd 0 vout vref iref clk en ready akane_pump
 cready ready 0 20f

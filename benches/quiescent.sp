@@ -10,21 +10,47 @@ akane-pump quiescent bench
 .include ../cells/akane_pump.spice
 .include fixture.inc
 
-* One trip period at no load is about 12 us, and the average is taken
-* between the last two trips.
+* The average is taken between the last two transitions. The run ends just
+* after the first transition that comes 0.3 us or more after READY, so the
+* pair spans one trip period of about 12 us, which starts from the last
+* transition of the wake-up.
 .param vddio=3.3 iload=0
-.ic v(vout)=1.2
-.tran 0.1n 16u
+* The flying capacitor starts as phase A leaves it. With every switch open,
+* only leakage holds its plates, and the operating point fails when cold.
+.ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
+.tran 0.1n 40u
 
-.save v(xdut.phase) i(vvddio) i(vvdd)
+.save v(xdut.phase) v(ready) i(vvddio) i(vvdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* wait for READY, then 0.3 us
+stop when v(ready) > 0.6
 run
+let settled = time[length(time) - 1] + 0.3u
+delete all
+stop when time > $&settled
+resume
+
+* then for the next transition
+let level = v(xdut.phase)[length(time) - 1]
+delete all
+if level > 0.6
+  stop when v(xdut.phase) < 0.6
+else
+  stop when v(xdut.phase) > 0.6
+end
+resume
+let finish = time[length(time) - 1] + 0.1u
+delete all
+stop when time > $&finish
+resume
 let ivddio = -i(vvddio)
 let ivdd = -i(vvdd)
 let phase = v(xdut.phase)
-wrdata quiescent.dat ivddio ivdd phase
+let ready = v(ready)
+wrdata quiescent.dat ivddio ivdd phase ready
 .endc
 .end

@@ -10,19 +10,43 @@ akane-pump regulation bench
 .include ../cells/akane_pump.spice
 .include fixture.inc
 
-* A no-load run must last one trip period, about 12 us, to hold a transition
-* in its window.
-.param vddio=3.3 tstop={iload < 1u ? 16u : 5u}
-.ic v(vout)=1.2
-.tran 0.1n {tstop}
+* The run ends 0.5 us after the first transition that comes 2 us or more
+* after READY. At no load that is one trip period, about 12 us, so the last
+* 2 us always hold a transition.
+.param vddio=3.3
+* The flying capacitor starts as phase A leaves it. With every switch open,
+* only leakage holds its plates, and the operating point fails when cold.
+.ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
+.tran 0.1n 30u
 
-.save v(vout) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
+.save v(vout) v(ready) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* wait for READY, then 2 us
+stop when v(ready) > 0.6
 run
+let settled = time[length(time) - 1] + 2u
+delete all
+stop when time > $&settled
+resume
+
+* then for the next transition, and 0.5 us more
+let level = v(xdut.phase)[length(time) - 1]
+delete all
+if level > 0.6
+  stop when v(xdut.phase) < 0.6
+else
+  stop when v(xdut.phase) > 0.6
+end
+resume
+let finish = time[length(time) - 1] + 0.5u
+delete all
+stop when time > $&finish
+resume
 let vout = v(vout)
 let phase = v(xdut.phase)
 let vddio = v(vddio)

@@ -11,7 +11,8 @@ akane-pump wake-up bench
 .include fixture.inc
 
 .param vddio=3.3 en_rise=100n
-.ic v(vout)=0
+* The domain and the flying capacitor start discharged.
+.ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
 .tran 0.1n 5u
 
 .save v(vout) v(ready) v(xdut.phase)

@@ -62,7 +62,10 @@ covers it. Row names refer to signoff/akane_pump.toml and its included limits.
      - serious
      - Shifters sized at VDD 1.08 V, VDDIO 3.6 V, -40 C, ss. The sf crossing
        is run once outside CI.
-     - Project row shifter_delay_slow_3v6 (bench shifter_delay).
+     - Project row shifter_delay_slow_3v6 (bench shifter_delay). The sf
+       crossing (VDD 1.08 V, VDDIO 3.6 V, -40 C) was run once outside CI with
+       a plain ngspice header, since no sign-off corner is sf: 3.68 ns, with
+       dead times of 1.28 to 1.34 ns.
    * - R6
      - At VDDIO 3.6 V the switches see 3.6 V gate to source or gate to drain,
        above the 3.3 V rating of the kit's HV gate oxide.
@@ -102,7 +105,9 @@ covers it. Row names refer to signoff/akane_pump.toml and its included limits.
        leaving the stage in phase A.
      - minor
      - The RUN shifter defaults off without VDD.
-     - Block bench power_up, run once outside CI.
+     - Block bench power_up, run once outside CI at the typical and slow
+       corners: VOUT stays below 4 uV and the source-gate voltage of S1 below
+       0.30 V while VDDIO ramps to 3.6 V with VDD at 0 V.
    * - M4
      - With the clock stopped at 500 uA, VOUT leaves the window in about
        0.2 us while READY stays high.

@@ -116,6 +116,12 @@ def test_stress_takes_magnitudes_of_each_pair():
     assert figures["hv_vds_max"] == pytest.approx(1.3, abs=1e-9)
 
 
+def test_stress_prints_the_rail_maximum():
+    columns = measure.load(CASES / "regulation_window.dat")
+    figures = measure.stress(columns, ["s1:vout,phase,0"], rail="vout")
+    assert figures["rail_max"] == pytest.approx(1.30, abs=1e-9)
+
+
 def test_stress_picks_the_larger_of_unequal_devices_in_either_order():
     columns = {"time": [0.0, 1.0], "a": [0.0, 2.0], "b": [0.0, 3.0]}
     first = measure.stress(columns, ["m1:0,a,0", "m2:0,b,0"])

@@ -180,9 +180,12 @@ def wakeup(columns, level, enable_at):
     return {"t_ready_us": (ready_at - enable_at) * 1e6, "vout_min_ready": low, "vout_max_ready": high}
 
 
-def stress(columns, devices):
-    """Largest |VGS|, |VGD| and |VDS| over the listed devices (name: drain gate source)."""
+def stress(columns, devices, rail=None):
+    """Largest |VGS|, |VGD| and |VDS| over the listed devices (name: drain gate source),
+    and the highest value of the rail that bounds every other device."""
     worst = {"hv_vgs_max": 0.0, "hv_vgd_max": 0.0, "hv_vds_max": 0.0}
+    if rail:
+        worst["rail_max"] = max(column(columns, rail))
     for device in devices:
         name, nodes = device.split(":")
         drain, gate, source = (column(columns, node) if node != "0" else None for node in nodes.split(","))
@@ -207,6 +210,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="ignore transitions before this time, s")
     parser.add_argument("--extra-watts", type=float, default=0.0, help="power drawn outside the simulated deck")
     parser.add_argument("--device", action="append", default=[], help="NAME:DRAIN,GATE,SOURCE for stress")
+    parser.add_argument("--rail", help="supply vector whose maximum bounds the other devices, for stress")
     args = parser.parse_args(argv)
     try:
         columns = load(args.file)
@@ -223,7 +227,7 @@ def main(argv=None):
         else:
             if not args.device:
                 raise MeasureError("stress needs at least one --device")
-            figures = stress(columns, args.device)
+            figures = stress(columns, args.device, args.rail)
     except MeasureError as error:
         print(f"measure.py {args.what}: error: {error}", file=sys.stderr)
         return 1

@@ -149,7 +149,7 @@ def efficiency(header, netlist, folder):
 
 def quiescent(header, netlist, folder):
     columns = macro_run("quiescent", header, netlist, folder)
-    figures = measure.between_trips(columns, 0.6, 2e-6)
+    figures = measure.between_trips(columns, 0.6, 0.0)
     control = controller_current(header, folder, activity(CLOCK_PERIOD / (figures["trip_period_us"] * 1e-6)), True)
     return {"iq_ua": figures["iq_analog_ua"] + control * 1e6, "iq_analog_ua": figures["iq_analog_ua"],
             "iq_ctrl_ua": control * 1e6, "ivddio_ua": figures["ivddio_ua"], "ivdd_ua": figures["ivdd_ua"],

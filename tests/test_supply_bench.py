@@ -1,0 +1,50 @@
+# ===========================================================================
+# test_supply_bench.py  deck assembly and activity of the supply benches
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+import supply_bench  # noqa: E402
+
+
+def test_includes_are_read_in_and_leaves_left_out():
+    lines = supply_bench.expanded(CASES / "deck_outer.sp")
+    assert "rinner a 0 1k" in lines
+    assert not any("divider" in line for line in lines)
+    assert not any(line.strip().lower() == ".end" for line in lines)
+    assert any(f'"{ROOT}/tests/cases/deck_inner.inc"' in line for line in lines)
+
+
+def test_cosim_model_is_linked_into_the_run_folder(tmp_path):
+    lines = supply_bench.linked(supply_bench.expanded(CASES / "deck_outer.sp"), tmp_path)
+    assert any('sim_args=["./deck_inner.inc"]' in line for line in lines)
+    assert (tmp_path / "deck_inner.inc").resolve() == (CASES / "deck_inner.inc").resolve()
+
+
+def test_missing_include_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("title\n.include nowhere.inc\n")
+    with pytest.raises(supply_bench.BenchError, match="no file"):
+        supply_bench.expanded(deck)
+
+
+def test_missing_cosim_model_fails(tmp_path):
+    with pytest.raises(supply_bench.BenchError, match="no controller model"):
+        supply_bench.linked(['.model m d_cosim sim_args=["/nowhere/controller.vvp"]'], tmp_path)
+
+
+def test_trip_rate_and_activity():
+    columns = measure.load(CASES / "efficiency_steps.dat")
+    rate = supply_bench.trips_per_clock(columns, 0.0)
+    assert rate == pytest.approx(3 / ((3.5e-6 - 0.95e-6) / 25e-9), rel=1e-9)
+    assert supply_bench.activity(rate) == round(1 / rate)
+    assert supply_bench.activity(0) == 1000
+    assert supply_bench.activity(2.0) == 1

@@ -47,13 +47,18 @@ RESULTS_TABLE
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, and the top level akane_pump.spice |
+| cells/ | one SPICE subcircuit a block, and the top level akane_pump.spice |
 | rtl/, tb/, synth/ | the controller in SystemVerilog, its Icarus testbench and its Yosys script |
 | benches/ | ngspice decks of the whole macro; benches/blocks/ holds the block benches |
 | tools/ | the measurements used by the benches, and the netlist typing script |
 | tests/ | tests of the measurements and scripts; their inputs are in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | datasheet sections, the design review table and the failure notes |
+
+The cells are SPICE written and edited by hand, with one exception in their
+history: the first cut of gate_driver.spice and level_shifter.spice was
+typed out by a sizing script that was not kept, and both files have been
+maintained by hand since.
 
 ## 4. Tools and test command
 
