@@ -11,14 +11,14 @@ akane-pump quiescent bench
 .include fixture.inc
 
 * The average is taken between the last two transitions. The run ends just
-* after the first transition that comes 0.3 us or more after READY, so the
-* pair spans one trip period of about 12 us, which starts from the last
-* transition of the wake-up.
+* after the second transition that comes 0.3 us or more after READY, so the
+* pair spans one whole trip period of about 12 us in regulation. (The first
+* trip of a wake-up raises RUN and closes phase A without a PHASE edge.)
 .param vddio=3.3 iload=0
 * The flying capacitor starts as phase A leaves it. With every switch open,
 * only leakage holds its plates, and the operating point fails when cold.
 .ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
-.tran 0.1n 40u
+.tran 0.1n 60u
 
 .save v(xdut.phase) v(ready) i(vvddio) i(vvdd)
 
@@ -34,15 +34,19 @@ delete all
 stop when time > $&settled
 resume
 
-* then for the next transition
-let level = v(xdut.phase)[length(time) - 1]
-delete all
-if level > 0.6
-  stop when v(xdut.phase) < 0.6
-else
-  stop when v(xdut.phase) > 0.6
+* then for the next two transitions
+let edges = 0
+while edges < 2
+  let level = v(xdut.phase)[length(time) - 1]
+  delete all
+  if level > 0.6
+    stop when v(xdut.phase) < 0.6
+  else
+    stop when v(xdut.phase) > 0.6
+  end
+  resume
+  let edges = edges + 1
 end
-resume
 let finish = time[length(time) - 1] + 0.1u
 delete all
 stop when time > $&finish

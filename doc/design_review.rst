@@ -86,7 +86,9 @@ covers it. Row names refer to signoff/akane_pump.toml and its included limits.
      - No load. One transition comes about every 12 us, so a 4 to 6 us run
        holds one transition at its start and reads the ripple low.
      - serious
-     - No-load runs last 16 us. The regulation window must hold a
+     - A regulation run ends 0.5 us after the first transition that comes
+       2 us or more after READY, so at no load it lasts one trip period
+       longer than it needs to settle. The regulation window must hold a
        transition or the measurement fails. Quiescent current is averaged
        between two trips.
      - regulation at 0 uA at every corner, quiescent, tests/test_measure.py.
@@ -150,9 +152,17 @@ below. None of them had been simulated when they were raised.
      - READY rises 120 clocks after EN even when VOUT is near 0 V, for
        example with the pad supply still absent.
      - serious
-     - Not built yet. The timeout must be qualified by a second, lower trip
-       point of the divider.
-     - Listed in signoff/pending.
+     - Still open. The controller testbench shows the case: with every
+       decision below target, READY rises at edge 120. The suggested fix
+       (open a short at the divider's grounded end to lower the trip point
+       to about 1.13 V) does not serve as it stands: the feed-forward
+       capacitors hold FB, whose time constant is about 67 k x 1.5 pF =
+       100 ns by hand, so the lower trip point needs about 300 ns to
+       settle, and at 500 uA the loop cannot pause for that long (0.5 mV/ns
+       on 1 nF). The planned fix is a second latch on a resistive tap of the
+       upper resistor, read only at the timeout.
+     - The case of the controller testbench (READY by timeout at edge 120).
+       Listed in signoff/pending as ready_timeout_check.
    * - S3
      - Leakage in shutdown charges CF towards VDDIO, and a first closure in
        phase B then adds about 130 mV.

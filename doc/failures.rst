@@ -40,12 +40,21 @@ and the fix now in the sources. They are grouped by block.
    now held closed until G3 reads low, which leaves about -0.2 V.
 
 1.6 Bottom plate below the substrate on A to B
-   The charge dump through S3 pulls bot to -I R4. Closing S4 first and
-   softening the S3 turn-on brought it from -0.61 to -0.44 V near 1.2 V at
-   the fast corner, and to -1.05 V on the first transitions from VOUT = 0.
-   The row bot_undershoot_fast_min (-0.3 V) is still missed, because a
-   stronger S4 breaks the 1.0 pF gate budget. It is listed in
-   signoff/pending.
+   The charge dump through S3 pulls bot to -I R4. Row
+   bot_undershoot_fast_min (-0.3 V, fast, from VOUT = 0 V) is still missed
+   after three attempts, and is listed in signoff/pending:
+
+   a. S4 closes before S3 (driver ordering). The first cut gave -0.61 V
+      near 1.2 V; the figure of this step alone was not kept.
+   b. S3 also turns on softly. With a and b together: -0.44 V near 1.2 V,
+      -1.05 V from 0 V. This is the design now.
+   c. S4 doubled to 112 um in a scratch copy: -0.25 V near 1.2 V, -0.66 V
+      from 0 V. Not adopted: it breaks the 1.0 pF gate budget and still
+      misses the row from 0 V.
+
+   The remaining ways are a guard ring and deep isolation for S2 and S4, or
+   a slower first transition while VOUT is low; both wait for the drawn
+   stage.
 
 2. Comparator
 =============
@@ -106,3 +115,29 @@ and the fix now in the sources. They are grouped by block.
    With reltol = 1e-4 the whole macro ran at about 100 s of CPU for each
    microsecond. reltol = 1e-3 gave the same output voltage within 1 uV over
    0.3 us in 40 % of the time, and is used for every bench.
+
+4.2 Operating point of the whole macro when cold
+   The regulation, quiescent, efficiency and load-step decks first failed
+   to find an operating point at the slow corner: with every switch open
+   only leakage holds the plates of CF. Each deck now sets the plates with
+   .ic as the last phase left them (TOP at VDDIO, BOT at 1.2 V, or both at
+   0 V in the wake-up deck).
+
+4.3 A no-load window without a transition
+   At no load one transition comes about every 12 us, and a regulation run
+   of fixed length could end its last 2 us without one, which the window
+   measurement rightly refuses. The decks now stop 0.5 us after the first
+   transition that comes 2 us or more after READY.
+
+4.4 An ideal load pulled VOUT under ground
+   In the wake-up runs from 0 V, a plain current sink drew its full current
+   from a dead output and took VOUT below ground before the first
+   transition. The load is now a sink whose current fades below about
+   0.1 V, as a real domain's does.
+
+4.5 A quiescent run with one transition
+   Since the first trip of a wake-up raises RUN and closes phase A without
+   a PHASE edge (design review S3), the quiescent deck, which stopped after
+   the first PHASE edge from 0.3 us after READY, could end with a single
+   transition in its record, and the average between two trips rightly
+   failed. The deck now waits for two PHASE edges.
