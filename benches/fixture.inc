@@ -2,10 +2,12 @@
 * fixture.inc  supplies, clock, reference and load around the macro
 * ===========================================================================
 
-.param iload=0 en_rise=50n en_fall=1 en_rise2=2
+.param iload=0 en_rise=50n en_fall=1 en_rise2=2 vddio_late=0 vddio_on=1
 
 * supplies
-vvddio vddio_pad 0 {vddio}
+* With vddio_late = 1 the pad supply is absent until vddio_on and then ramps
+* up in 0.5 us; otherwise it is constant.
+vvddio vddio_pad 0 pwl(0 {vddio*(1-vddio_late)} {vddio_on} {vddio*(1-vddio_late)} {vddio_on+0.5u} {vddio})
 rvddio vddio_pad vddio 0.3
 cvddio vddio 0 200p
 vvdd   vdd_pad   0 {vdd}

@@ -19,7 +19,7 @@ cw_gclk    GCLK VSS 10f
 * Comparator and feedback
 * ---------------------------------------------------------------------------
 xcore VDD VSS GCLK EN VREF FB IREF DEC CLKD comparator_core
-xdiv  VOUT FB VSS EN divider
+xdiv  VOUT FB VSS EN VDD CHECK divider
 cw_en EN   VSS 15f
 
 * ---------------------------------------------------------------------------
@@ -32,14 +32,18 @@ xbufen   en_in   EN   VDD VSS sg13g2_buf_1
 xbufdec  dec_in  DEC  VDD VSS sg13g2_buf_1
 
 abridgein [clkd_in en_in dec_in] [clkd_digital en_digital dec_digital] bridge_in
-actrl [clkd_digital en_digital dec_digital] [phase_digital run_digital ready_digital] controller_rtl
-abridgeout [phase_digital run_digital ready_digital] [phase_out run_out ready_out] bridge_out
+actrl [clkd_digital en_digital dec_digital] [phase_digital run_digital ready_digital check_digital]
++ controller_rtl
+abridgeout [phase_digital run_digital ready_digital check_digital] [phase_out run_out ready_out check_out]
++ bridge_out
 
 xbufphase PHASE phase_out VDD VSS sg13g2_buf_1
 xbufrun   RUN   run_out   VDD VSS sg13g2_buf_1
 xbufready READY ready_out VDD VSS sg13g2_buf_2
+xbufcheck CHECK check_out VDD VSS sg13g2_buf_1
 cw_phase PHASE VSS 8f
 cw_run   RUN   VSS 8f
+cw_check CHECK VSS 8f
 
 * The input bridge has one threshold: an unknown band between two would turn
 * each clock edge into 0-X-1, which Icarus counts as two rising edges.

@@ -44,7 +44,8 @@ covers it. Row names refer to signoff/akane_pump.toml and its included limits.
        1.19 V, below target, so a READY that waits for an above-target
        decision never rises.
      - serious
-     - READY also rises 120 clocks after EN.
+     - From 120 clocks after EN, READY also rises when a check of a lower
+       trip point of about 1.13 V finds VOUT above it (see S2).
      - Project rows wakeup_slow_500u, wakeup_slow_500u_window_min and
        wakeup_slow_500u_window_max.
    * - R4
@@ -152,17 +153,23 @@ below. None of them had been simulated when they were raised.
      - READY rises 120 clocks after EN even when VOUT is near 0 V, for
        example with the pad supply still absent.
      - serious
-     - Still open. The controller testbench shows the case: with every
-       decision below target, READY rises at edge 120. The suggested fix
-       (open a short at the divider's grounded end to lower the trip point
-       to about 1.13 V) does not serve as it stands: the feed-forward
-       capacitors hold FB, whose time constant is about 67 k x 1.5 pF =
-       100 ns by hand, so the lower trip point needs about 300 ns to
-       settle, and at 500 uA the loop cannot pause for that long (0.5 mV/ns
-       on 1 nF). The planned fix is a second latch on a resistive tap of the
-       upper resistor, read only at the timeout.
-     - The case of the controller testbench (READY by timeout at edge 120).
-       Listed in signoff/pending as ready_timeout_check.
+     - From edge 120 after EN and every eighth clock after it until READY,
+       CHECK puts a tap one eighth down the upper divider resistor on the
+       comparator in place of FB. The tap crosses 0.8 V at VOUT = 1.13 V. A
+       check above it raises READY, and a check decision never trips the
+       stage. The tap lies between two nodes that follow VOUT, so it settles
+       within a nanosecond. The suggested switched short at the divider foot
+       was not taken: the feed-forward capacitors hold FB with a time
+       constant of about 67 k x 1.5 pF = 100 ns, and at 500 uA the loop
+       cannot pause for the 300 ns that it needs. Soft-start is spent by the
+       time a late pad supply arrives, so the stage then starts at the full
+       rate.
+     - Controller testbench (no READY in 200 edges with every decision
+       below both trip points, READY at the first check at edge 120, and at
+       a later check at edge 136). Project rows
+       late_supply_ready_after_supply, late_supply_vout_at_ready_min,
+       late_supply_window_min and late_supply_window_max (bench
+       late_supply, pad supply absent until 3.5 us after EN).
    * - S3
      - Leakage in shutdown charges CF towards VDDIO, and a first closure in
        phase B then adds about 130 mV.

@@ -10,7 +10,8 @@ module controller (
   input  logic dec,
   output logic phase,
   output logic run,
-  output logic ready
+  output logic ready,
+  output logic check
 );
 
   // ---------------------------------------------------------------------------
@@ -21,11 +22,12 @@ module controller (
   localparam int SettleEdges    = 24;
   localparam int SoftStartEdges = 20;
   localparam int TimeoutEdges   = 120;
+  localparam int CheckEvery     = 8;
   localparam int CountOffset    = 3;
 
   localparam logic [6:0] SoftStartCount = 7'(SettleEdges + 1 - CountOffset);
   localparam logic [6:0] FreeCount      = 7'(SettleEdges + SoftStartEdges + 1 - CountOffset);
-  localparam logic [6:0] TimeoutCount   = 7'(TimeoutEdges - CountOffset);
+  localparam logic [6:0] CheckCount     = 7'(TimeoutEdges - 1 - CountOffset);
 
   // EN synchroniser
   logic sync_first;
@@ -46,6 +48,7 @@ module controller (
   logic       wake_clock;
   logic [6:0] wake_count;
   logic       last_accept;
+  logic       late;
 
   sg13g2_lgcp_1 u_wake_clock_gate (
     .GCLK (wake_clock),
@@ -55,24 +58,37 @@ module controller (
 
   logic settling;
   logic soft_start;
-  logic timeout;
+  logic check_due;
   logic accept;
+  logic ready_set;
 
-  assign settling   = wake_count < SoftStartCount;
-  assign soft_start = ~settling & (wake_count < FreeCount);
-  assign timeout    = wake_count >= TimeoutCount;
+  // LATE holds the decode past soft-start once the counter wraps
+  assign settling   = ~late & (wake_count < SoftStartCount);
+  assign soft_start = ~late & ~settling & (wake_count < FreeCount);
+  assign check_due  = (late | (wake_count == CheckCount)) &
+                      (wake_count[2:0] == CheckCount[2:0]);
 
-  // At most one transition every two edges during soft-start. The decode reads
-  // the frozen counter after READY, which is always past soft-start.
-  assign accept = awake & dec & ~settling & ~(soft_start & last_accept);
+  // At most one transition every two edges during soft-start. A check edge
+  // carries the low trip point's decision, which never trips the stage. The
+  // decode reads the frozen counter after READY, which is always past
+  // soft-start.
+  assign accept = awake & dec & ~check & ~settling & ~(soft_start & last_accept);
+
+  // An above-target decision after soft-start, or from the timeout on, a
+  // check that finds VOUT above the low trip point
+  assign ready_set = awake & ~dec & ~settling & ~soft_start;
 
   always_ff @(posedge wake_clock or negedge en)
     if (!en) begin
       wake_count  <= '0;
       last_accept <= 1'b0;
+      late        <= 1'b0;
+      check       <= 1'b0;
     end else begin
       wake_count  <= wake_count + 7'd1;
       last_accept <= accept;
+      late        <= late | (wake_count == CheckCount);
+      check       <= awake & check_due & ~ready & ~ready_set;
     end
 
   // ---------------------------------------------------------------------------
@@ -89,7 +105,7 @@ module controller (
       if (accept)
         run <= 1'b1;
       phase <= run & (phase ^ accept);
-      if (awake & ((~settling & ~soft_start & ~dec) | timeout))
+      if (ready_set)
         ready <= 1'b1;
     end
 

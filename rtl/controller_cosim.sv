@@ -10,7 +10,8 @@ module controller_cosim (
   input  logic dec,
   output logic phase,
   output logic run,
-  output logic ready
+  output logic ready,
+  output logic check
 );
 
   // The flip-flops' clear is level-sensitive in silicon, but d_cosim hands a
@@ -22,6 +23,7 @@ module controller_cosim (
   logic en_seen;
   assign en_seen = started ? en : 1'bx;
 
-  controller dut (.clkd(clkd), .en(en_seen), .dec(dec), .phase(phase), .run(run), .ready(ready));
+  controller dut (.clkd(clkd), .en(en_seen), .dec(dec), .phase(phase), .run(run), .ready(ready),
+                  .check(check));
 
 endmodule

@@ -11,9 +11,10 @@ module controller_tb;
   logic clkd = 1'b0;
   logic en   = 1'bx;
   logic dec  = 1'b0;
-  logic phase, run, ready;
+  logic phase, run, ready, check_low;
 
-  controller dut (.clkd(clkd), .en(en), .dec(dec), .phase(phase), .run(run), .ready(ready));
+  controller dut (.clkd(clkd), .en(en), .dec(dec), .phase(phase), .run(run), .ready(ready),
+                  .check(check_low));
 
   always #(Period / 2) clkd = ~clkd;
 
@@ -32,7 +33,7 @@ module controller_tb;
   // Reference model, by edge number after EN rises
   // ---------------------------------------------------------------------------
   int edge_count;
-  bit model_run, model_phase, model_ready;
+  bit model_run, model_phase, model_ready, model_check;
   int last_accept_edge;
 
   task automatic model_reset();
@@ -40,20 +41,27 @@ module controller_tb;
     model_run        = 0;
     model_phase      = 0;
     model_ready      = 0;
+    model_check      = 0;
     last_accept_edge = -10;
   endtask
 
-  task automatic model_step(input bit trip);
-    bit settled, soft_window, free, accept;
+  // A check interval starts at edge 119 and every eighth edge after it until
+  // READY; the decision registered at its end is the low trip point's.
+  task automatic model_step(input bit decision);
+    bit settled, soft_window, free, accept, ready_set, check_due;
     edge_count++;
-    settled = edge_count >= 25;
-    soft_window    = settled && edge_count <= 44;
-    free    = edge_count >= 45;
-    accept  = trip && settled && !(soft_window && last_accept_edge == edge_count - 1);
+    settled     = edge_count >= 25;
+    soft_window = settled && edge_count <= 44;
+    free        = edge_count >= 45;
+    accept      = decision && settled && !model_check &&
+                  !(soft_window && last_accept_edge == edge_count - 1);
+    ready_set   = free && !decision;
+    check_due   = edge_count >= 119 && (edge_count - 119) % 8 == 0;
     if (accept) last_accept_edge = edge_count;
     if (accept && model_run) model_phase = !model_phase;
     if (accept) model_run = 1;
-    if ((free && !trip) || edge_count >= 120) model_ready = 1;
+    model_check = check_due && !model_ready && !ready_set;
+    if (ready_set) model_ready = 1;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -65,14 +73,19 @@ module controller_tb;
   int soft_pair_violations;
   int previous_transition_edge;
 
-  task automatic clock_edge(input bit trip);
-    bit old_phase, old_run;
+  // TRIP is the decision at the regulation trip point and LOW_TRIP the one at
+  // the low trip point, which the latch makes during a check interval.
+  task automatic clock_edge(input bit trip, input bit low_trip = 1'b1);
+    bit old_phase, old_run, decision;
     @(negedge clkd);
-    dec = trip;
+    check(check_low === model_check,
+          $sformatf("edge %0d: check %b, expected %b", edge_count, check_low, model_check));
+    decision  = model_check ? low_trip : trip;
+    dec       = decision;
     old_phase = phase;
     old_run   = run;
     @(posedge clkd);
-    model_step(trip);
+    model_step(decision);
     #1;
     check(run === model_run && phase === model_phase && ready === model_ready,
           $sformatf("edge %0d: run %b phase %b ready %b, expected %b %b %b", edge_count,
@@ -97,8 +110,9 @@ module controller_tb;
   task automatic disable_now(input string when);
     #7 en = 1'b0;
     #0.5;
-    check(run === 1'b0 && phase === 1'b0 && ready === 1'b0,
-          $sformatf("%s: EN low must clear at once, run %b phase %b ready %b", when, run, phase, ready));
+    check(run === 1'b0 && phase === 1'b0 && ready === 1'b0 && check_low === 1'b0,
+          $sformatf("%s: EN low must clear at once, run %b phase %b ready %b check %b", when, run,
+                    phase, ready, check_low));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -107,7 +121,7 @@ module controller_tb;
   always @(posedge clkd or negedge clkd) begin
     #0.5;
     if ($realtime > 2.5) begin
-      check((^{phase, run, ready}) !== 1'bx, "outputs must never be unknown");
+      check((^{phase, run, ready, check_low}) !== 1'bx, "outputs must never be unknown");
       check(run === 1'b1 || phase === 1'b0, "PHASE must be held at A while RUN is low");
     end
   end
@@ -133,22 +147,33 @@ module controller_tb;
     repeat (4) @(posedge clkd);
     check(gated_edges == 0, "wake clock must stay closed in shutdown");
 
-    // Wake-up with a trip on every edge, READY by the timeout
+    // Wake-up with the output dead, every decision below both trip points
     enable();
     run_edge   = 0;
     ready_edge = 0;
-    repeat (130) begin
-      clock_edge(1'b1);
+    repeat (200) begin
+      clock_edge(1'b1, 1'b1);
       if (run_edge == 0 && run === 1'b1) run_edge = edge_count;
       if (ready_edge == 0 && ready === 1'b1) ready_edge = edge_count;
       if (edge_count == 24) check(run === 1'b0, "RUN low through bias settling");
     end
     check(run_edge == 25, $sformatf("RUN rises at edge 25, got %0d", run_edge));
-    check(ready_edge == 120, $sformatf("READY by timeout at edge 120, got %0d", ready_edge));
-    check(soft_pair_violations == 0, "soft_window-start allows one transition per two clocks");
+    check(ready_edge == 0, $sformatf("no READY with the output dead, got edge %0d", ready_edge));
+    check(soft_pair_violations == 0, "soft-start allows one transition per two clocks");
+    disable_now("dead output");
+
+    // Wake-up below target but above the low trip point, READY at the first check
+    enable();
+    ready_edge = 0;
+    repeat (130) begin
+      clock_edge(1'b1, 1'b0);
+      if (ready_edge == 0 && ready === 1'b1) ready_edge = edge_count;
+    end
+    check(ready_edge == 120, $sformatf("READY at the first check, edge 120, got %0d", ready_edge));
     gated_edges = 0;
     repeat (10) clock_edge(1'b1);
     check(gated_edges == 0, "wake clock must be closed after READY");
+    check(check_low === 1'b0, "no check after READY");
 
     // Restart with PHASE at B
     while (phase !== 1'b1) clock_edge(1'b1);
@@ -159,7 +184,7 @@ module controller_tb;
     // Wake-up with trips only after settling, READY by decision
     enable();
     repeat (30) clock_edge(1'b0);
-    check(ready === 1'b0, "no READY from decisions phase_before soft_window-start ends");
+    check(ready === 1'b0, "no READY from decisions before soft-start ends");
     check(run === 1'b0, "no RUN without a trip");
     clock_edge(1'b1);
     check(run === 1'b1 && phase === 1'b0, "first trip raises RUN in phase A");
@@ -191,9 +216,19 @@ module controller_tb;
       clock_edge(1'b1);
       clock_edge(1'b1);
     end
-    check(soft_pair_violations == 0, "soft_window-start rate with paired trips");
+    check(soft_pair_violations == 0, "soft-start rate with paired trips");
     repeat (5) clock_edge(1'b0);
-    check(ready === 1'b1, "READY after soft_window-start on an above-target decision");
+    check(ready === 1'b1, "READY after soft-start on an above-target decision");
+
+    // Output recovers late, READY at a later check
+    disable_now("restart before a late recovery");
+    enable();
+    ready_edge = 0;
+    repeat (140) begin
+      clock_edge(1'b1, edge_count < 130);
+      if (ready_edge == 0 && ready === 1'b1) ready_edge = edge_count;
+    end
+    check(ready_edge == 136, $sformatf("READY at the check of edge 136, got %0d", ready_edge));
 
     // EN pulse shorter than the synchroniser
     disable_now("short enable");

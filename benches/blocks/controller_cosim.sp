@@ -45,17 +45,19 @@ xdecide_buffer dec_a   decide_pin vdd vss sg13g2_buf_1
 +                              delay = 200p)
 
 ainputs   [clkd_a en_a dec_a] [clkd_d en_d dec_d] to_logic
-acontrol  [clkd_d en_d dec_d] [phase_d run_d ready_d] controller_rtl
-aoutputs  [phase_d run_d ready_d] [phase_a run_a ready_a] to_analog
+acontrol  [clkd_d en_d dec_d] [phase_d run_d ready_d check_d] controller_rtl
+aoutputs  [phase_d run_d ready_d check_d] [phase_a run_a ready_a check_a] to_analog
 
 xphase_buffer phase phase_a vdd vss sg13g2_buf_1
 xrun_buffer   run   run_a   vdd vss sg13g2_buf_1
 xready_buffer ready ready_a vdd vss sg13g2_buf_1
+xcheck_buffer check check_a vdd vss sg13g2_buf_1
 
-* Gate driver and interface input loads
+* Gate driver, interface and divider switch input loads
 cphase phase 0 10f
 crun   run   0 10f
 cready ready 0 10f
+ccheck check 0 5f
 
 .tran 50p {t_stop}
 

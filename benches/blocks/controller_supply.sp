@@ -40,12 +40,13 @@ xdecide_buffer dec  decide_pin vdd_bench vss sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * Controller and its loads
 * ---------------------------------------------------------------------------
-xctrl clkd en dec phase run ready vdd_ctrl vss controller_mapped
+xctrl clkd en dec phase run ready check vdd_ctrl vss controller_mapped
 
-* Interface buffer inputs of the gate driver and the READY pin
+* Interface buffer inputs of the gate driver, the READY pin and the divider switch
 cphase phase 0 5f
 crun   run   0 5f
 cready ready 0 5f
+ccheck check 0 5f
 
 * ---------------------------------------------------------------------------
 * Awake state after READY
@@ -53,13 +54,15 @@ cready ready 0 5f
 * Each flip-flop's slave node (net5, equal to Q) and its complement (net2) are
 * held during the operating point, so no latch starts metastable. The state is
 * the one after READY at the first above-target decision: synchroniser set,
-* RUN and READY high, PHASE at A, wake counter frozen at 46.
+* RUN and READY high, PHASE at A, no check, wake counter frozen at 46.
 .ic v(xctrl.xsync_first_reg.net5)={vdd*(1-shutdown)}    v(xctrl.xsync_first_reg.net2)={vdd*shutdown}
 .ic v(xctrl.xawake_reg.net5)={vdd*(1-shutdown)}         v(xctrl.xawake_reg.net2)={vdd*shutdown}
 .ic v(xctrl.xrun_reg.net5)={vdd*(1-shutdown)}           v(xctrl.xrun_reg.net2)={vdd*shutdown}
 .ic v(xctrl.xready_reg.net5)={vdd*(1-shutdown)}         v(xctrl.xready_reg.net2)={vdd*shutdown}
 .ic v(xctrl.xphase_reg.net5)=0               v(xctrl.xphase_reg.net2)={vdd}
 .ic v(xctrl.xlast_accept_reg.net5)=0         v(xctrl.xlast_accept_reg.net2)={vdd}
+.ic v(xctrl.xlate_reg.net5)=0                v(xctrl.xlate_reg.net2)={vdd}
+.ic v(xctrl.xcheck_reg.net5)=0               v(xctrl.xcheck_reg.net2)={vdd}
 .ic v(xctrl.xwake_count_0__reg.net5)=0       v(xctrl.xwake_count_0__reg.net2)={vdd}
 .ic v(xctrl.xwake_count_1__reg.net5)={vdd*(1-shutdown)} v(xctrl.xwake_count_1__reg.net2)={vdd*shutdown}
 .ic v(xctrl.xwake_count_2__reg.net5)={vdd*(1-shutdown)} v(xctrl.xwake_count_2__reg.net2)={vdd*shutdown}

@@ -1,0 +1,32 @@
+akane-pump late pad supply bench
+* ===========================================================================
+* late_supply.sp  wake-up with the pad supply arriving after EN
+* ===========================================================================
+
+.include ../cells/power_stage.spice
+.include ../cells/gate_driver.spice
+.include ../cells/divider.spice
+.include ../cells/comparator_core.spice
+.include ../cells/akane_pump.spice
+.include fixture.inc
+
+* EN rises at 0.1 us with the pad supply absent. The first checks of the low
+* trip point fall at 3.1, 3.3 and 3.5 us; the pad supply arrives at 3.6 us.
+.param vddio=3.3 en_rise=100n vddio_late=1 vddio_on=3.6u
+.ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
+.tran 0.1n 7u
+
+.save v(vout) v(ready) v(vdd)
+
+.control
+run
+let half = mean(v(vdd)) / 2
+meas tran ready_before_v max v(ready) from=0 to=3.6u
+meas tran t_ready when v(ready)=half rise=1
+meas tran vout_at_ready find v(vout) when v(ready)=half rise=1
+meas tran vout_min_after min v(vout) from=$&t_ready to=7u
+meas tran vout_max_after max v(vout) from=$&t_ready to=7u
+let t_ready_us = (t_ready - 3.6e-6) * 1e6
+echo "ready_after_supply_us = $&t_ready_us"
+.endc
+.end

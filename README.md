@@ -14,6 +14,14 @@ transition moves half the charge of a full cycle, and the controller acts on
 a decision a few nanoseconds after it is made, so the next decision sees the
 transition complete.
 
+After EN rises, the controller waits 24 clocks for the bias, then allows at
+most one transition in two clocks for 20 clocks, and then runs free. READY
+rises at the first decision after soft-start that finds VOUT above target.
+At 2.7 V and full load the output can settle inside the window but below
+target, so from 120 clocks after EN the divider puts a lower trip point of
+about 1.13 V on the comparator for one clock in eight (CHECK), and READY
+also rises when VOUT is above it. READY stays high until EN falls.
+
 ```
  VDDIO --S1--+--TOP           BOT--+--S2-- VOUT --+-- divider -- FB --+
              |     CF (MIM)        |              |                   |
@@ -21,7 +29,7 @@ transition complete.
                                                   |       preamp -- StrongARM -- DEC
  G1..G4 <-- gate_driver <-- PHASE, RUN            |          ^        +-- CLKD (replica delay)
               (VDDIO)         ^                   |    bias_mirror <-- IREF
-                              +-- controller <----+-- DEC, CLKD, EN --> READY
+                              +-- controller <----+-- DEC, CLKD, EN --> READY, CHECK
  CLK -- clock gate (EN) -- GCLK --> StrongARM
 ```
 
