@@ -49,7 +49,51 @@ also rises when VOUT is above it. READY stays high until EN falls.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` of `make test` on a clean clone
+of commit 5d1e97f (2026-12-25), on the schematic with junction areas and
+estimated wire loads. No figure here comes from the model or from an extracted
+layout, because neither exists yet, and the run ended in SIGNOFF OPEN, so
+nothing here is signed off. The typical corner is tt, VDD 1.2 V, VDDIO 3.3 V,
+27 C; slow is ss, 1.08 V, 2.7 V, -40 C; fast is ff, 1.32 V, 3.6 V, 85 C.
+
+| Row | Limit | Typical | Worst, where | Bench |
+|---|---|---|---|---|
+| Regulation, lowest VOUT (0 and 500 uA) | 1.10 V min | 1.1762 V at 500 uA | 1.1715 V, fast, 500 uA | regulation |
+| Regulation, highest VOUT (0 and 500 uA) | 1.30 V max | 1.2391 V at 0 uA | 1.2561 V, fast, 0 uA | regulation |
+| Whole circuit at 300 uA, lowest VOUT | 1.10 V min | 1.1829 V | typical only | regulation |
+| Whole circuit at 300 uA, highest VOUT | 1.30 V max | 1.2307 V | typical only | regulation |
+| Load step 0 to 500 uA and back, lowest VOUT | 1.10 V min | 1.1762 V | 1.1721 V, fast | load_step |
+| Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2370 V | 1.2530 V, fast | load_step |
+| Comparator offset, 3 sigma of 30 samples | 15 mV max | slow only | -8.89 / +6.12 mV, slow | offset |
+| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 64.31 % | 64.31 %, typical | efficiency |
+| Quiescent current, no load, 3.3 V | 40 uA max | 21.21 uA | typical only | quiescent |
+| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | fast only | 1.578 uA, fast | shutdown |
+| Wake-up, EN to READY at 300 uA | 4 us max | 1.336 us | 1.786 us, slow | wakeup |
+| Wake-up, lowest VOUT after READY | 1.10 V min | 1.1829 V | 1.1791 V, fast | wakeup |
+| Wake-up, highest VOUT after READY | 1.30 V max | 1.2315 V | 1.2482 V, fast | wakeup |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | slow only | 1.1795 V | regulation |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | slow only | 1.2408 V | regulation |
+| Wake-up at 500 uA, slow, EN to READY | 4 us max | slow only | 2.136 us | wakeup |
+| Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | slow only | 1.1816 to 1.2022 V | wakeup |
+| Restart 1 us after a phase A transition, highest | 1.30 V max | fast only | 1.2650 V | restart |
+| Restart with CF charged to VDDIO, lowest / highest | 1.10 to 1.30 V | fast only | 1.1215 / 1.2616 V | restart |
+| Late pad supply, READY after the supply arrives | 0 us min | 0.686 us | 0.561 us, fast | late_supply |
+| Late pad supply, VOUT when READY rises | 1.10 V min | 1.2252 V | 1.1671 V, fast | late_supply |
+| Late pad supply, window after READY | 1.10 to 1.30 V | 1.2157 to 1.2253 V | 1.1667 to 1.2358 V, fast | late_supply |
+| Level shifter and driver delay, VDDIO 3.6 V, slow | 6 ns max | slow only | 4.349 ns | shifter_delay |
+| Bottom plate through transitions from 0 V | -0.3 V min | fast only | **-1.047 V, missed** | bot_undershoot |
+
+The quiescent figure splits into 17.39 uA of analog supply and 3.82 uA of
+controller current, the efficiency figure into 64.79 % for the analog blocks
+alone and 5.68 uA of controller current, and the shutdown figure into
+1.099 uA and 0.479 uA. The controller current comes from its mapped netlist
+as transistors (bench controller_supply) at the activity of each run.
+
+The regulation bench also prints the largest voltages across any HV device of
+the power stage, for the stress section of the datasheet. They are largest at
+VDDIO 3.6 V and 500 uA, where the slow corner gives 3.67 V gate-source,
+4.23 V gate-drain and 2.93 V drain-source. The gate-drain figure includes the
+bottom-plate undershoot of the row above.
 
 ## 3. Repository
 
