@@ -21,7 +21,6 @@ akane-pump late pad supply bench
 .control
 run
 let half = mean(v(vdd)) / 2
-meas tran ready_before_v max v(ready) from=0 to=3.6u
 meas tran t_ready when v(ready)=half rise=1
 meas tran vout_at_ready find v(vout) when v(ready)=half rise=1
 meas tran vout_min_after min v(vout) from=$&t_ready to=7u

@@ -66,7 +66,7 @@ module controller (
   assign settling   = ~late & (wake_count < SoftStartCount);
   assign soft_start = ~late & ~settling & (wake_count < FreeCount);
   assign check_due  = (late | (wake_count == CheckCount)) &
-                      (wake_count[2:0] == CheckCount[2:0]);
+                      (wake_count % CheckEvery == CheckCount % CheckEvery);
 
   // At most one transition every two edges during soft-start. A check edge
   // carries the low trip point's decision, which never trips the stage. The
