@@ -50,7 +50,7 @@ also rises when VOUT is above it. READY stays high until EN falls.
 ## 2. Results
 
 The figures below come from the `signoff run` of `make test` on a clean clone
-of commit 5d1e97f (2026-12-25), on the schematic with junction areas and
+of commit 7f97988 (2026-12-25), on the schematic with junction areas and
 estimated wire loads. No figure here comes from the model or from an extracted
 layout, because neither exists yet, and the run ended in SIGNOFF OPEN, so
 nothing here is signed off. The typical corner is tt, VDD 1.2 V, VDDIO 3.3 V,
@@ -67,7 +67,7 @@ nothing here is signed off. The typical corner is tt, VDD 1.2 V, VDDIO 3.3 V,
 | Comparator offset, 3 sigma of 30 samples | 15 mV max | slow only | -8.89 / +6.12 mV, slow | offset |
 | Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 64.31 % | 64.31 %, typical | efficiency |
 | Quiescent current, no load, 3.3 V | 40 uA max | 21.21 uA | typical only | quiescent |
-| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | fast only | 1.578 uA, fast | shutdown |
+| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | fast only | 1.588 uA, fast | shutdown |
 | Wake-up, EN to READY at 300 uA | 4 us max | 1.336 us | 1.786 us, slow | wakeup |
 | Wake-up, lowest VOUT after READY | 1.10 V min | 1.1829 V | 1.1791 V, fast | wakeup |
 | Wake-up, highest VOUT after READY | 1.30 V max | 1.2315 V | 1.2482 V, fast | wakeup |
@@ -86,7 +86,7 @@ nothing here is signed off. The typical corner is tt, VDD 1.2 V, VDDIO 3.3 V,
 The quiescent figure splits into 17.39 uA of analog supply and 3.82 uA of
 controller current, the efficiency figure into 64.79 % for the analog blocks
 alone and 5.68 uA of controller current, and the shutdown figure into
-1.099 uA and 0.479 uA. The controller current comes from its mapped netlist
+1.099 uA and 0.489 uA. The controller current comes from its mapped netlist
 as transistors (bench controller_supply) at the activity of each run.
 
 The regulation bench also prints the largest voltages across any HV device of
