@@ -18,12 +18,12 @@ export PDK_ROOT
 # Whole circuit at typical
 # ---------------------------------------------------------------------------
 all: build
-	$(SIM) regulation --corner typ --at iload=300e-6
+	$(SIM) regulation --corner typ --at iload=300e-6 --at vddio=3.3
 
 # ---------------------------------------------------------------------------
 # Controller build
 # ---------------------------------------------------------------------------
-build: build/rtl/controller.vvp build/synth/controller_mapped.spice
+build: build/rtl/controller.vvp build/synth/controller_mapped.spice layout
 
 build/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p build/rtl
@@ -42,11 +42,31 @@ build/synth/controller_mapped.spice: build/synth/controller_mapped.v tools/netli
 	$(PYTHON) tools/netlist_to_spice.py $< $@
 
 # ---------------------------------------------------------------------------
+# Comparator core layout
+# ---------------------------------------------------------------------------
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_PY   ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_ENV  := PYTHONPATH=$(KLAYOUT_KIT)/python:$(KLAYOUT_KIT)/python/pycell4klayout-api/source/python \
+               KLAYOUT_PATH=$(KLAYOUT_KIT) PYTHONPYCACHEPREFIX=build/pycache
+
+.PHONY: layout layout-png
+layout: build/layout/comparator_core.gds
+
+build/layout/comparator_core.gds: layout/comparator_core.py
+	mkdir -p build/layout build/pycache
+	$(LAYOUT_ENV) $(LAYOUT_PY) layout/comparator_core.py $@
+
+layout-png: build/layout/comparator_core.gds layout/render_png.py
+	klayout -zz -rd gds=$< -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd png=doc/img/comparator_core_layout.png -r layout/render_png.py
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: build unit testbench pending signoff
+test: build unit rules testbench pending signoff
 
 unit:
+	$(PYTHON) -c "import pytest" 2>/dev/null || \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "pytest==9.2.0"
 	$(PYTHON) -m pytest -q tests
 
 testbench: build/rtl/controller_tb.vvp
@@ -57,6 +77,8 @@ pending:
 	@cat signoff/pending
 
 signoff: build
+	signoff run signoff/comparator_core.toml -j $(JOBS)
+	signoff run signoff/shifter_crossing.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ---------------------------------------------------------------------------
@@ -68,6 +90,35 @@ blocks: build
 
 preamp:
 	$(SIM) preamp_dc preamp_ac preamp_psr --corner typ,slow
+
+# ---------------------------------------------------------------------------
+# Own rule measurements on the comparator core layout
+# ---------------------------------------------------------------------------
+.PHONY: rules
+rules: build/layout/comparator_core.gds
+	$(PYTHON) tools/rule_lub.py $< comparator_core; lub=$$?; \
+	$(PYTHON) tools/rule_wide_metal.py $< comparator_core; wide=$$?; \
+	[ $$lub -eq 0 ] && [ $$wide -eq 0 ]
+
+# ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+# The regulation bench has a row at 3.6 V, so vddio is pinned to the typical
+# corner's 3.3 V to keep each bench to one run.
+PLOTS    := build/plots
+PLOT_AT  := --corner typ --at iload=300e-6 --at vddio=3.3
+PLOT_PY  := $(PYTHON) tools/plot_waveforms.py
+
+.PHONY: plots
+plots: layout build/rtl/controller.vvp
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib==3.11.2"
+	$(SIM) wakeup $(PLOT_AT) --out $(PLOTS)/wakeup
+	$(SIM) regulation $(PLOT_AT) --out $(PLOTS)/regulation
+	$(PLOT_PY) wakeup $(PLOTS)/wakeup/spec/wakeup/typ_*/wakeup.dat doc/img/wakeup_typ_300u.png \
+	    --run $(PLOTS)/wakeup --label "wakeup bench, typ, 300 uA"
+	$(PLOT_PY) ripple $(PLOTS)/regulation/spec/regulation/typ_*/regulation.dat doc/img/ripple_typ_300u.png \
+	    --run $(PLOTS)/regulation --label "regulation bench, typ, 300 uA, last 2 us"
 
 clean:
 	rm -rf build

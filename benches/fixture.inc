@@ -2,7 +2,7 @@
 * fixture.inc  supplies, clock, reference and load around the macro
 * ===========================================================================
 
-.param iload=0 en_rise=50n en_fall=1 en_rise2=2 vddio_late=0 vddio_on=1
+.param iload=0 en_rise=50n en_fall=1 en_rise2=2 vddio_late=0 vddio_on=1 iref_on=0
 
 * supplies
 * With vddio_late = 1 the pad supply is absent until vddio_on and then ramps
@@ -19,9 +19,12 @@ vvref vref_pad 0 0.8
 rvref vref_pad vref 5k
 cvref vref 0 1p
 
-* bias current, switched with EN
-* The platform's source is modelled as 1 uA in parallel with 10 Meg.
-iiref vdd_pad iref pwl(0 0 {en_rise} 0 {en_rise+1n} 1u {en_fall} 1u {en_fall+1n} 0 {en_rise2} 0 {en_rise2+1n} 1u)
+* bias current
+* The platform's source is 1 uA in parallel with 10 Meg, and fades as the pin
+* nears its supply, as a PMOS mirror output does. It follows EN, or stays on
+* throughout with iref_on = 1.
+virefon irefon 0 pwl(0 0 {en_rise} 0 {en_rise+1n} 1 {en_fall} 1 {en_fall+1n} 0 {en_rise2} 0 {en_rise2+1n} 1)
+biref vdd_pad iref i={1u}*max(v(irefon), {iref_on})*(1 - exp(-max(v(vdd_pad) - v(iref), 0)/0.05))
 riref vdd_pad iref 10meg
 ciref iref 0 0.2p
 

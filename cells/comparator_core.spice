@@ -23,9 +23,11 @@ xlatch VDD VSS GCLK out outref DEC strongarm
 
 * A copy of the latch core with both inputs on NCAS, near the latch common mode. The
 * right-hand input device is half width, so the replica always resolves the same way.
+* The input pair is twice the latch's, because the drawn replica carries about 5 fF of
+* wiring on each internal node and must still decide in step with the latch.
 xr0  rtail GCLK VSS   VSS sg13_lv_nmos w=2u   l=0.13u ng=2 ad=0.29p  as=0.58p  pd=2.58u ps=5.16u
-xr1  rdp   ncas rtail VSS sg13_lv_nmos w=0.4u l=0.4u  ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
-xr2  rdn   ncas rtail VSS sg13_lv_nmos w=0.2u l=0.4u  ng=1 ad=0.058p as=0.058p pd=0.98u ps=0.98u
+xr1  rdp   ncas rtail VSS sg13_lv_nmos w=0.8u l=0.4u  ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u
+xr2  rdn   ncas rtail VSS sg13_lv_nmos w=0.4u l=0.4u  ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
 xr3  routm routp rdp  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xr4  routp routm rdn  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xr5  routm routp VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -45,11 +47,13 @@ xd4  d0    routp VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p p
 * Margin delay
 * ---------------------------------------------------------------------------
 
-* The falling edge of slow is starved to one bias unit (1 uA), which sets the margin.
+* The falling edge of slow is starved to two bias units (2 uA), which sets the margin
+* against xs4 and the wiring of slow.
 * The next inverter is long and narrow to hold its crowbar current on that slow edge.
 xs1  slow  done  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xs2  slow  done  sfoot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xs3  sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xs3a sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xs3b sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
 xs4  VSS   slow  VSS  VSS sg13_lv_nmos w=0.6u l=0.6u  ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xs5  slowb slow  VDD  VDD sg13_lv_pmos w=0.3u l=0.5u  ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xs6  slowb slow  VSS  VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
@@ -59,14 +63,5 @@ xo1  clkdb slowb VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p p
 xo2  clkdb slowb VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xo3  CLKD  clkdb VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xo4  CLKD  clkdb VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-
-* wire loads
-cw_out    out    VSS 2f
-cw_outref outref VSS 2f
-cw_gclk   GCLK   VSS 3f
-cw_nbias  nbias  VSS 5f
-cw_ncas   ncas   VSS 5f
-cw_done   done   VSS 0.5f
-cw_clkd   CLKD   VSS 1f
 
 .ends comparator_core

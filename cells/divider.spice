@@ -9,10 +9,10 @@
 * over process and temperature. The switch sits at the grounded end, where
 * its gate sees the full VDD-domain swing. The top unit is cut at one eighth
 * of its length, so LOW sits 0.8 V above ground at VOUT = 1.13 V.
-xrtop1  VOUT low  VSS rhigh w=0.5u l=29.5u b=0    ; 87.5 k, cut 0.1 um short for the extra head
-xrtop2  low  fbc  VSS rhigh w=0.5u l=4.2u  b=0    ; 12.5 k
-xrbot1  fbc  mid  VSS rhigh w=0.5u l=33.8u b=0    ; 100 k
-xrbot2  mid  foot VSS rhigh w=0.5u l=33.8u b=0    ; 100 k
+xrtop1  VOUT low  VSS rhigh w=2u   l=118.4u b=0   ; 87.5 k
+xrtop2  low  fbc  VSS rhigh w=2u   l=16.8u b=0    ; 12.5 k
+xrbot1  fbc  mid  VSS rhigh w=2u   l=135.2u b=0   ; 100 k
+xrbot2  mid  foot VSS rhigh w=2u   l=135.2u b=0   ; 100 k
 
 * enable switch
 * Wide so that its on-resistance stays near 0.2 % of the lower leg at the
@@ -25,7 +25,7 @@ xmen foot EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=9.16u p
 * the bottom-plate share. LOW needs no capacitor of its own, because it sits
 * on 11 k between two nodes that already follow VOUT.
 xcff  VOUT fbc cap_cmim w=26u l=26u        ; 1.0 pF, top plate on VOUT
-xcfb  fbc  VSS cap_cmim w=17u l=17u        ; 0.43 pF, with about 70 fF of load it makes 0.5 pF
+xcfb  fbc  VSS cap_cmim w=16.1u l=16.1u    ; 0.39 pF, with the preamplifier gate and the resistor bodies 0.5 pF
 
 * ---------------------------------------------------------------------------
 * Trip point select

@@ -25,9 +25,4 @@ xm6f tailc  NBIAS VSS  VSS sg13_lv_nmos w=1u l=2u   ng=1 ad=0.29p  as=0.29p pd=2
 xm6g tailc  NBIAS VSS  VSS sg13_lv_nmos w=1u l=2u   ng=1 ad=0.29p  as=0.29p pd=2.58u ps=2.58u
 xm6h tailc  NBIAS VSS  VSS sg13_lv_nmos w=1u l=2u   ng=1 ad=0.29p  as=0.29p pd=2.58u ps=2.58u
 
-* wire loads
-cw_out    OUT    VSS 1.5f
-cw_outref OUTREF VSS 1.5f
-cw_tail   tail   VSS 1f
-
 .ends preamp

@@ -1,5 +1,5 @@
 * ===========================================================================
-* strongarm.spice  StrongARM latch with NAND set-reset hold
+* strongarm.spice  StrongARM latch with buffered NOR set-reset hold
 * ===========================================================================
 
 .subckt strongarm VDD VSS CLK INP INN DEC
@@ -23,20 +23,21 @@ xm8  outp  CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd
 xm9  dp    CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xm10 dn    CLK  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
-* set-reset latch, set by outm low
-xm11 DEC   outm VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm12 DEC   decb VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm13 DEC   outm s1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm14 s1    decb VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm15 decb  outp VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm16 decb  DEC  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm17 decb  outp s2   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xm18 s2    DEC  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* output buffers
+* The set-reset latch loads its two inputs differently in each state. Buffered, the
+* StrongARM outputs see equal loads, and the decision keeps no memory of the last one.
+xb1  outmb outm VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xb2  outmb outm VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xb3  outpb outp VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xb4  outpb outp VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
-* wire loads
-cw_outm outm VSS 1f
-cw_outp outp VSS 1f
-cw_dec  DEC  VSS 1f
-cw_decb decb VSS 0.5f
-
+* set-reset latch, NOR, set by outm low
+xm11 s1    outpb VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xm12 DEC   decb  s1   VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xm13 DEC   outpb VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm14 DEC   decb  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm15 s2    outmb VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xm16 decb  DEC   s2   VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
+xm17 decb  outmb VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xm18 decb  DEC   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 .ends strongarm

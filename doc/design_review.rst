@@ -178,3 +178,88 @@ below. None of them had been simulated when they were raised.
        without toggling PHASE.
      - Project rows restart_cf_charged_min and restart_cf_charged_max
        (bench restart), and the controller testbench.
+
+3. Repairs after the first cut
+==============================
+
+A reading of the first cut (every block as transistors) raised the cases below.
+Each line gives the repair now in the sources and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Shutdown at the fast corner with the platform's 1 uA left on IREF. The
+       gate resistor and the NBIAS clamp hold the pin near 50 mV, so the
+       whole 1 uA flows to VSS, about 2.6 uA in all against 2 uA.
+     - serious
+     - A switch in series at the IREF pin, driven by EN, opens the path in
+       shutdown. The clamps are kept behind it.
+     - Project row shutdown_iref_on (fast, IREF left on, both rails
+       counted), 1.464 uA on a schematic run with the extracted core
+       (``signoff sim signoff/akane_pump.toml shutdown``).
+   * - C2
+     - EN high while VDD ramps. Every controller flip-flop is cleared only
+       by a low EN, so READY or a skipped soft-start can come up at random.
+     - serious
+     - Interface requirement: EN is held low until VDD is valid. It stands
+       in the README's pin table.
+     - The reset test of the controller, which starts from unknown
+       registers with EN low (pending key logic_reset).
+   * - C3
+     - The wake-up plot showed VOUT at -0.25 V before the first
+       transition. It predated the load's compliance, and no run of the
+       present sources drew it.
+     - minor
+     - Both plots are drawn by ``make plots`` from named runs, and each
+       names its run, corner and source in its title.
+     - The plots' titles.
+   * - C4
+     - shifter_delay's operating point converged only through ngspice's
+       transient fallback, so its latches could start unsettled. At the sf
+       crossing, cold, no operating point was found at all.
+     - minor
+     - Both shifter latches start from .ic values as RUN and PHASE low leave
+       them, and rshunt of 1 TOhm gives the open plates a DC path. The
+       operating point converges by stepping.
+     - Rows shifter_delay_slow_3v6 (4.349 ns) and shifter_delay_sf_cold_3v6
+       (3.68 ns, signoff/shifter_crossing.toml).
+   * - C5
+     - The divider's upper units were 0.5 um wide, and no bench showed the
+       ratio mismatch that the regulation window must also hold.
+     - serious
+     - The units were widened from 0.5 to 2 um at the same squares. The 30
+       samples of the divider bench spread with a sigma of 1.41 mV at VOUT,
+       so the kit's mismatch library does vary rhigh. The divider's 3-sigma
+       bound at VOUT (-4.07 to +4.38 mV) now lies well inside the
+       comparator's, referred to VOUT (-16.3 to +9.3 mV extracted, slow).
+     - Project row divider_trip (bench divider_trip, slow, 30 samples,
+       3 sigma), and the total feedback error below.
+   * - C6
+     - CI took 44.5 min and 305 CPU-minutes on a fully loaded 8-core
+       machine, and every new bench adds to it.
+     - serious
+     - CPU_FIX
+     - CPU_COVER
+   * - C7
+     - The quiescent current is averaged over one trip period, so its VDDIO
+       share reads 0 or twice its mean, about 1.9 uA of 21.2 uA.
+     - minor
+     - Stated as the figure's uncertainty in the README.
+     - The quiescent figure's note.
+   * - C8
+     - The regulation bench shows 4.23 V gate to drain on S4 at the slow
+       corner and 3.6 V, with G4 at VDDIO while BOT is pulled below ground.
+     - serious
+     - None here. It belongs to the open bottom-plate row.
+     - Row bot_undershoot_fast_min, pending, and the stress note of the
+       README.
+
+FEEDBACK_PARA
+

@@ -2,9 +2,9 @@
 .. failures.rst  design failures met and how they were fixed
 .. ===========================================================================
 
-=========================
+==========================
 akane-pump design failures
-=========================
+==========================
 
 Each failure below was seen in a simulation of this project, with its cause
 and the fix now in the sources. They are grouped by block.
@@ -83,6 +83,15 @@ and the fix now in the sources. They are grouped by block.
    .pz with the PSP models gave right-half-plane poles that do not exist.
    Poles and zero are taken from AC magnitudes instead.
 
+2.6 Set-reset latch with memory
+   The NAND set-reset latch behind the StrongARM loaded its two inputs
+   differently in each of its states, so each decision leaned towards the
+   last one. On the schematic at the fast corner DEC stayed low with 170 mV
+   at the latch input, and the mean offset was -7.6 mV at typical and
+   -15 mV at fast. Each StrongARM output now drives one inverter, and a NOR
+   latch takes the inverted outputs, so both sides see the same load in
+   every state.
+
 3. Controller and its simulation
 ================================
 
@@ -141,3 +150,26 @@ and the fix now in the sources. They are grouped by block.
    the first PHASE edge from 0.3 us after READY, could end with a single
    transition in its record, and the average between two trips rightly
    failed. The deck now waits for two PHASE edges.
+
+5. Comparator core layout
+=========================
+
+5.1 Wiring on the margin delay
+   The first drawn core ran every net on a horizontal track across the
+   whole cell, 749 fF of wiring in all. The starved stage of the margin
+   delay then brought CLKD about 12.8 ns after the clock edge at the slow
+   corner, after the 12.5 ns half period. Tracks now span only their own
+   pins, with a Metal4 column for each net placed at the median of its
+   pins, which brought the wiring to 241 fF and the cell from 5230 to
+   2651 um2. The replica input pair was doubled (0.8 and 0.4 um wide) to
+   carry its share of wiring, and the delay foot takes two bias units.
+   CLKD of the extracted core now comes 5.5, 7.1 and 5.2 ns after the edge
+   at typical, slow and fast (bench latch_delay).
+
+5.2 Offset from unequal tracks
+   In the first drawn core the preamplifier outputs OUT and OUTREF ran on
+   tracks of very different length, and the extracted core had a mean
+   offset of -8.5 mV and a 3 sigma bound of -17.9 mV at the slow corner,
+   outside 15 mV. The packed routing of 5.1 shortened both, and the bound
+   came to -12.2 and +8.9 mV before the latch change of 2.6.
+

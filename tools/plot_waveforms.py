@@ -18,11 +18,40 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 
+# ---------------------------------------------------------------------------
+# Title
+# ---------------------------------------------------------------------------
+
+def netlist_source(run):
+    """What a signoff sim folder simulated, from the netlists it kept.
+
+    signoff names a schematic CELL.schematic.spice and an extracted layout
+    CELL.spice."""
+    if not (Path(run) / "netlists").is_dir():
+        raise measure.MeasureError(f"{run}: no netlists folder of a signoff sim run")
+    extracted = sorted(path.stem for path in Path(run).glob("netlists/*.spice")
+                       if not path.name.endswith(".schematic.spice"))
+    if not extracted:
+        return "whole circuit, schematic"
+    return f"whole circuit, schematic blocks with extracted {', '.join(extracted)}"
+
+
+def title(label, run):
+    if not run:
+        return label
+    return f"{label}\nrun {run}\n{netlist_source(run)}"
+
+
+# ---------------------------------------------------------------------------
+# Curves
+# ---------------------------------------------------------------------------
+
 def wakeup(source, target, label):
     columns = measure.load(source)
     time = [moment * 1e6 for moment in columns["time"]]
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    axis.plot(time, columns["vout"], label="VOUT")
+    # VOUT on top, so that READY low does not hide it at 0 V
+    axis.plot(time, columns["vout"], label="VOUT", zorder=3)
     axis.plot(time, columns["ready"], label="READY")
     axis.axhspan(1.10, 1.30, color="0.9", label="window")
     axis.set_xlabel("time (us)")
@@ -55,13 +84,14 @@ def main(argv=None):
     parser.add_argument("source")
     parser.add_argument("target")
     parser.add_argument("--label", default="")
+    parser.add_argument("--run", default="", help="signoff sim folder that wrote the source")
     parser.add_argument("--span", type=float, default=2e-6)
     args = parser.parse_args(argv)
     try:
         if args.kind == "wakeup":
-            wakeup(args.source, args.target, args.label)
+            wakeup(args.source, args.target, title(args.label, args.run))
         else:
-            ripple(args.source, args.target, args.label, args.span)
+            ripple(args.source, args.target, title(args.label, args.run), args.span)
     except measure.MeasureError as error:
         print(f"plot_waveforms.py: error: {error}", file=sys.stderr)
         return 1

@@ -34,8 +34,18 @@ xdrv   vdd vddio 0 phase run g1 g2 g3 g4 gate_driver
 xstage vddio vout 0 g1 g2 g3 g4 power_stage
 
 * The open stage leaves top and bot on leakage alone, which cold is too
-* little for the operating point.
-.nodeset v(xstage.top)={vddio} v(xstage.bot)=1.2
+* little for the operating point, so both are held there.
+.ic v(xstage.top)={vddio} v(xstage.bot)=1.2
+
+* At the sf crossing, cold, gmin and source stepping still fail. 1 TOhm from
+* every node to ground lets them converge and moves no figure.
+.option rshunt=1e12
+
+* Both shifter latches are held as RUN and PHASE low leave them. The
+* operating point then converges by gmin stepping, with no transient
+* fallback, and no latch starts unsettled.
+.ic v(xdrv.xshift_run.out_n)=0   v(xdrv.xshift_run.outb_n)={vddio}
+.ic v(xdrv.xshift_phase.out_n)=0 v(xdrv.xshift_phase.outb_n)={vddio}
 
 .control
 save v(run) v(phase) v(g1) v(g2) v(g3) v(g4) v(vdd) v(vddio)

@@ -42,10 +42,16 @@ also rises when VOUT is above it. READY stays high until EN falls.
 | VSS | ground | | |
 | VOUT | output | 1.10 to 1.30 V | regulated rail, 0 to 500 uA, 1 nF outside the macro |
 | VREF | input | 0.8 V | reference |
-| IREF | input | 1 uA | bias current into the macro while EN is high |
+| IREF | input | 1 uA | bias current; the pin is opened while EN is low |
 | CLK | input | VDD | 40 MHz |
-| EN | input | VDD | enable, asynchronous |
+| EN | input | VDD | enable, asynchronous; low until VDD is valid |
 | READY | output | VDD | VOUT has reached regulation after wake-up |
+
+EN must be held low while VDD ramps up and until VDD is within its range.
+The controller's flip-flops are cleared only by a low EN, so an EN that is
+already high when VDD arrives can leave READY high or skip the soft-start.
+IREF may stay on in shutdown: a switch at the pin opens its path while EN is
+low, and the shutdown current with IREF on is a row of its own.
 
 ## 2. Results
 
@@ -100,12 +106,13 @@ bottom-plate undershoot of the row above.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level akane_pump.spice |
+| layout/ | the KLayout script that draws the comparator core, and its PNG renderer |
 | rtl/, tb/, synth/ | the controller in SystemVerilog, its Icarus testbench and its Yosys script |
 | benches/ | ngspice decks of the whole macro; benches/blocks/ holds the block benches |
-| tools/ | the measurements used by the benches, and the netlist typing script |
-| tests/ | tests of the measurements and scripts; their inputs are in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | datasheet sections, the design review table and the failure notes |
+| tools/ | the measurements used by the benches, the netlist typing script, the rule scripts and the plot script |
+| tests/ | tests of the measurements and scripts; their inputs are in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| doc/ | datasheet sections, the crossings, the design review table and the failure notes |
 
 The cells are SPICE written and edited by hand, with one exception in their
 history: the first cut of gate_driver.spice and level_shifter.spice was
@@ -115,20 +122,28 @@ maintained by hand since.
 ## 4. Tools and test command
 
 The project needs the machine's ngspice 45 (with d_cosim and Icarus support),
-Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-pytest, and the sign-off command `signoff`. `signoff` is the project's
+Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for the
+plots), and the sign-off command `signoff`. `signoff` is the project's
 sign-off: it runs the benches at the corners of the specification and holds
-every figure to its limit. Only a last line of SIGNOFF PASS is signed off. A
-run that ends in SIGNOFF OPEN has failures that are all on the list of open
-items, signoff/pending, which is printed with every test run.
+every figure to its limit, and it checks, extracts and simulates the drawn
+comparator core. Only a last line of SIGNOFF PASS is signed off. A run that
+ends in SIGNOFF OPEN has failures that are all on the list of open items,
+signoff/pending, which is printed with every test run.
 
 The test command is
 
     make test
 
 which builds the controller model for d_cosim, synthesises the controller and
-types its mapped netlist as SPICE, runs the unit tests and the controller
-testbench, prints signoff/pending and runs `signoff run signoff/akane_pump.toml`
-whole. `make` runs the whole circuit at the typical corner and 300 uA and
-prints its figures. `make blocks` and `make preamp` run the block benches at
-the typical and slow corners.
+types its mapped netlist as SPICE, draws the comparator core with KLayout, runs
+the unit tests, the project's rule scripts on the drawn core (LU.b and the
+wide-metal spacing rules) and the controller testbench, prints
+signoff/pending and runs three sign-off configurations whole:
+signoff/comparator_core.toml (the drawn core alone), signoff/shifter_crossing.toml
+(the gate driver at the sf crossing) and signoff/akane_pump.toml (the macro).
+`make` builds the same and runs the whole circuit at the typical corner and
+300 uA. `make test` installs pytest when it is missing, and `make plots`
+installs matplotlib. `make blocks`
+and `make preamp` run the block benches at the typical and slow corners, and
+`make plots` draws the datasheet curves in doc/img from named runs.
