@@ -17,12 +17,17 @@ akane-pump regulation bench
 * The flying capacitor starts as phase A leaves it. With every switch open,
 * only leakage holds its plates, and the operating point fails when cold.
 .ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
-.tran 0.1n 30u
+* The print step also caps the time step, and 1 ns is short enough for every
+* edge of the stage.
+.tran 1n 30u
 
 .save v(vout) v(ready) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 
 .control
+* With event-driven nodes ngspice tightens trtol to 1; the usual 7 gives the
+* same figures within a millivolt in about half the steps.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 

@@ -13,11 +13,16 @@ akane-pump wake-up bench
 .param vddio=3.3 en_rise=100n
 * The domain and the flying capacitor start discharged.
 .ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
-.tran 0.1n 5u
+* The print step also caps the time step, and 1 ns is short enough for every
+* edge of the stage.
+.tran 1n 5u
 
 .save v(vout) v(ready) v(xdut.phase)
 
 .control
+* With event-driven nodes ngspice tightens trtol to 1; the usual 7 gives the
+* same figures within a millivolt in about half the steps.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
