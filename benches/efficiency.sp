@@ -30,5 +30,6 @@ let ivddio = -i(vvddio)
 let ivdd = -i(vvdd)
 let phase = v(xdut.phase)
 wrdata efficiency.dat vout iload vddio ivddio vdd ivdd phase
+rusage totalcputime
 .endc
 .end

@@ -14,15 +14,14 @@ akane-pump late pad supply bench
 * trip point fall at 3.1, 3.3 and 3.5 us; the pad supply arrives at 3.6 us.
 .param vddio=3.3 en_rise=100n vddio_late=1 vddio_on=3.6u
 .ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
-* The print step also caps the time step, and 1 ns is short enough for every
-* edge of the stage.
-.tran 1n 7u
+.tran 0.1n 7u
 
 .save v(vout) v(ready) v(vdd)
 
 .control
-* With event-driven nodes ngspice tightens trtol to 1; the usual 7 gives the
-* same figures within a millivolt in about half the steps.
+* With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
+* same figures within a millivolt in about two thirds of the time. Together
+* with a print step of 1 ns it stopped on time steps at some corners.
 set xtrtol=7
 run
 let half = mean(v(vdd)) / 2
@@ -32,5 +31,6 @@ meas tran vout_min_after min v(vout) from=$&t_ready to=7u
 meas tran vout_max_after max v(vout) from=$&t_ready to=7u
 let t_ready_us = (t_ready - 3.6e-6) * 1e6
 echo "ready_after_supply_us = $&t_ready_us"
+rusage totalcputime
 .endc
 .end

@@ -67,5 +67,6 @@ end
 
 let offset_mv = 500*($low + $high)
 print offset_mv
+rusage totalcputime
 .endc
 .end

@@ -56,5 +56,6 @@ let ivdd = -i(vvdd)
 let phase = v(xdut.phase)
 let ready = v(ready)
 wrdata quiescent.dat ivddio ivdd phase ready
+rusage totalcputime
 .endc
 .end

@@ -17,16 +17,15 @@ akane-pump regulation bench
 * The flying capacitor starts as phase A leaves it. With every switch open,
 * only leakage holds its plates, and the operating point fails when cold.
 .ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
-* The print step also caps the time step, and 1 ns is short enough for every
-* edge of the stage.
-.tran 1n 30u
+.tran 0.1n 30u
 
 .save v(vout) v(ready) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 
 .control
-* With event-driven nodes ngspice tightens trtol to 1; the usual 7 gives the
-* same figures within a millivolt in about half the steps.
+* With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
+* same figures within a millivolt in about two thirds of the time. Together
+* with a print step of 1 ns it stopped on time steps at some corners.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
@@ -62,5 +61,6 @@ let g2 = v(xdut.g2)
 let g3 = v(xdut.g3)
 let g4 = v(xdut.g4)
 wrdata regulation.dat vout phase vddio top bot g1 g2 g3 g4
+rusage totalcputime
 .endc
 .end

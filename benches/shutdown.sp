@@ -23,5 +23,6 @@ run
 let ivddio = -i(vvddio)
 let ivdd = -i(vvdd)
 wrdata shutdown.dat ivddio ivdd
+rusage totalcputime
 .endc
 .end

@@ -13,15 +13,14 @@ akane-pump wake-up bench
 .param vddio=3.3 en_rise=100n
 * The domain and the flying capacitor start discharged.
 .ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
-* The print step also caps the time step, and 1 ns is short enough for every
-* edge of the stage.
-.tran 1n 5u
+.tran 0.1n 5u
 
 .save v(vout) v(ready) v(xdut.phase)
 
 .control
-* With event-driven nodes ngspice tightens trtol to 1; the usual 7 gives the
-* same figures within a millivolt in about half the steps.
+* With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
+* same figures within a millivolt in about two thirds of the time. Together
+* with a print step of 1 ns it stopped on time steps at some corners.
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
@@ -30,5 +29,6 @@ let vout = v(vout)
 let ready = v(ready)
 let phase = v(xdut.phase)
 wrdata wakeup.dat vout ready phase
+rusage totalcputime
 .endc
 .end

@@ -44,6 +44,7 @@ let bot_min_v = vecmin(v(xstage.bot))
 let bot_regulated = v(xstage.bot) * (v(vout) ge 1.1)
 let bot_min_regulated_v = vecmin(bot_regulated)
 print bot_min_v bot_min_regulated_v
+rusage totalcputime
 .endc
 
 .end

@@ -98,6 +98,7 @@ echo "t_ready_ns = $&t_ready_ns"
 echo "run_clear_ns = $&run_clear_ns"
 echo "phase_toggles = $&phase_toggles"
 echo "phase_without_run = $&phase_without_run"
+rusage totalcputime
 .endc
 
 .end

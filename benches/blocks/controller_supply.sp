@@ -106,6 +106,7 @@ echo "i_ctrl_ua = $&i_ctrl_ua"
 echo "phase_toggles = $&phase_toggles"
 echo "ready_held = $&ready_held"
 echo "wake_clock_pulses = $&wake_clock_pulses"
+rusage totalcputime
 .endc
 
 .end

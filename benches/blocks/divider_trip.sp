@@ -50,5 +50,6 @@ meas tran fb_fast find v(fb) at=106n > /dev/null
 meas tran fb_final find v(fb) at=1.1u > /dev/null
 let feedforward_error_pct = 100*((fb_fast - fb_before)/(fb_final - fb_before) - 1)
 print feedforward_error_pct
+rusage totalcputime
 .endc
 .end

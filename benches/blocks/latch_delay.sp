@@ -81,5 +81,6 @@ let t_dec_ns = 1e9*vecmax(tdec)
 let t_clkd_ns = 1e9*vecmin(tclkd)
 let i_core_ua = 1e6*mean(icore)
 print t_dec_ns t_clkd_ns i_core_ua
+rusage totalcputime
 .endc
 .end

@@ -40,6 +40,7 @@ let g2_max_v = vecmax(v(g2))
 let g3_max_v = vecmax(v(g3))
 let g4_max_v = vecmax(v(g4))
 print vout_max_v s1_vsg_max_v g2_max_v g3_max_v g4_max_v
+rusage totalcputime
 .endc
 
 .end

@@ -64,5 +64,6 @@ let level = current[at_p2]/current[0]
 let f_z_mhz = f_p2_mhz/sqrt(2*level^2 - 1)
 
 print gain_ac f_p1_mhz tau_ns gbw_mhz f_p2_mhz f_z_mhz
+rusage totalcputime
 .endc
 .end

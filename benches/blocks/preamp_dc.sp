@@ -75,5 +75,6 @@ let cmrr_db = figures[2]
 let icmr_min_v = figures[3]
 let icmr_max_v = figures[4]
 print gain_dm gain_cm cmrr_db offset_mv icmr_min_v icmr_max_v
+rusage totalcputime
 .endc
 .end

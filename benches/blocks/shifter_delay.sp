@@ -104,6 +104,7 @@ let dead_ba = sooner(a3g1, a3g2) - later(a3g3, a3g4)
 let t_dead_min_ns = sooner(dead_ab, dead_ba) * 1e9
 let t_dead_max_ns = later(dead_ab, dead_ba) * 1e9
 print t_driver_ns t_dead_min_ns t_dead_max_ns
+rusage totalcputime
 .endc
 
 .end

@@ -67,6 +67,7 @@ let last = length(q1) - 1
 let swing = v(vddio)[0]
 let c_gate_pf = (abs(q1[last]) + abs(q2[last]) + abs(q3[last]) + abs(q4[last])) / swing * 1e12
 print c_gate_pf
+rusage totalcputime
 .endc
 
 .end
