@@ -19,16 +19,6 @@ istep vout 0 pwl(0 0 3u 0 3.01u 500u 5u 500u 5.01u 0)
 .tran 0.1n 7u
 
 .save v(vout)
-
-.control
-* With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
-* same figures within a millivolt in about two thirds of the time. Together
-* with a print step of 1 ns it stopped on time steps at some corners.
-set xtrtol=7
-run
-meas tran vout_min min v(vout) from=2.9u to=7u
-meas tran vout_max max v(vout) from=2.9u to=7u
-rusage totalcputime
-.endc
-
+.meas tran vout_min min v(vout) from=2.9u to=7u
+.meas tran vout_max max v(vout) from=2.9u to=7u
 .end

@@ -18,10 +18,6 @@ akane-pump wake-up bench
 .save v(vout) v(ready) v(xdut.phase)
 
 .control
-* With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
-* same figures within a millivolt in about two thirds of the time. Together
-* with a print step of 1 ns it stopped on time steps at some corners.
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

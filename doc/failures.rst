@@ -151,6 +151,17 @@ and the fix now in the sources. They are grouped by block.
    transition in its record, and the average between two trips rightly
    failed. The deck now waits for two PHASE edges.
 
+4.6 Time steps with two levers at once
+   ngspice caps the time step at the print step and tightens trtol from 7 to
+   1 when event-driven nodes are present, and both made the whole-circuit
+   runs long. A print step of 1 ns together with trtol 7 stopped on time
+   steps in load_step and restart at the fast corner and in wakeup at the
+   slow corner. Each lever alone ran through at those points. With the
+   0.1 ns print step and trtol 7, the regulation, late_supply and restart
+   figures stayed within 0.7 mV, but a ripple peak moved by 1.3 mV in
+   load_step at fast and by 1.6 mV in wakeup at slow and 500 uA, so those two
+   decks keep the tightened trtol.
+
 5. Comparator core layout
 =========================
 
