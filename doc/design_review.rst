@@ -245,8 +245,15 @@ Each line gives the repair now in the sources and the row or run that covers it.
      - CI took 44.5 min and 305 CPU-minutes on a fully loaded 8-core
        machine, and every new bench adds to it.
      - serious
-     - CPU_FIX
-     - CPU_COVER
+     - The regulation, late_supply and restart decks set trtol back to
+       ngspice's usual 7 (ngspice tightens it to 1 for event-driven nodes),
+       which keeps their figures within 0.7 mV. A 1 ns print step was tried
+       with it and dropped, and load_step and wakeup keep trtol 1 (failures
+       4.6). The suite took 136.0 CPU-minutes (user time) and 23.8 minutes
+       on this 8-core machine, with the drawn core, its own configuration,
+       the crossing row and the bias rows added.
+     - The user time of ``time .ci/run`` on a clean clone, and each bench's
+       time from its ngspice log (``rusage totalcputime``).
    * - C7
      - The quiescent current is averaged over one trip period, so its VDDIO
        share reads 0 or twice its mean, about 1.9 uA of 21.2 uA.
@@ -261,5 +268,17 @@ Each line gives the repair now in the sources and the row or run that covers it.
      - Row bot_undershoot_fast_min, pending, and the stress note of the
        README.
 
-FEEDBACK_PARA
+The feedback error at VOUT adds the comparator's offset, times the divider's
+ratio of 1.5, to the divider's own error. At the slow corner the extracted core's
+3-sigma bound of -10.9 to +6.2 mV (row core_offset, 30 samples) gives -16.3 to
++9.3 mV at VOUT, and the divider adds -4.1 to +4.4 mV (row divider_trip), so the
+total lies within -20.4 and +13.7 mV when both are added in full. A negative
+offset lowers the output. The regulation rows, run on the extracted core in the
+clean-clone sign-off of commit 30cada3, leave 68.5 mV below the lowest output
+(1.1685 V, fast, 500 uA) and 46.5 mV above the highest (1.2535 V, fast, no
+load), so the smaller margin holds the larger error more than twice over. The mean offset
+is already inside those rows, because every whole-circuit bench simulates the
+extracted core, so the comparison counts it twice. At the fast corner, where the
+offset is not specified, the core's bound of -19.6 to -0.2 mV gives -33.4 to
++4.2 mV at VOUT with the divider, still inside the lower margin.
 

@@ -181,9 +181,9 @@ Rejection of VDD, difference,                 51.2        53.7        preamp_psr
 40 MHz (dB)
 Rejection of VSS, difference,                 48.5        50.3        preamp_psr
 40 MHz (dB)
-Offset, 3 sigma, schematic (mV)    9.0        7.1         6.5         offset, 30 samples
+Offset, 3 sigma, schematic (mV)    9.0        7.3         6.6         offset, 30 samples
 Offset, mean, schematic (mV)                  -4.5        -1.6        offset, 30 samples
-Offset, 3 sigma, extracted (mV)    9.0        8.6         8.4         offset, 30 samples
+Offset, 3 sigma, extracted (mV)    9.0        8.7         8.5         offset, 30 samples
 Offset, mean, extracted (mV)                  -6.0        -2.3        offset, 30 samples
 =================================  =========  ==========  ==========  ===================
 
@@ -205,11 +205,11 @@ The comparator offset is the figure of the offset testbench over 30 seeded misma
 samples, run by ``signoff sim signoff/comparator_core.toml offset --corner typ,slow,fast``
 with and without ``--schematic``. The 3-sigma figures above are three standard
 deviations about the mean. The bound that the row judges is the mean plus or minus
-them: -8.1 to +5.0 mV on the schematic and -10.7 to +6.1 mV extracted at the slow
+them: -8.2 to +5.1 mV on the schematic and -10.9 to +6.2 mV extracted at the slow
 corner, against 15 mV. The mean is kickback from the latch, which lands on the
 high-impedance OUT node harder than on the diode node OUTREF. It grows at the fast
-corner, where the extracted core gives a mean of -9.9 mV and a bound of -19.4 to
--0.3 mV (schematic -6.8 mV and -15.3 to +1.7 mV). The offset is specified at the slow
+corner, where the extracted core gives a mean of -9.9 mV and a bound of -19.6 to
+-0.2 mV (schematic -6.8 mV and -15.5 to +1.8 mV). The offset is specified at the slow
 corner only, and doc/crossings.rst gives the hot crossings.
 Step (5.6) of the reference (offset with W1 doubled) was not run, because the cell has
 no such variant.

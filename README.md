@@ -55,51 +55,78 @@ low, and the shutdown current with IREF on is a row of its own.
 
 ## 2. Results
 
-The figures below come from the `signoff run` of `make test` on a clean clone
-of commit 7f97988 (2026-12-25), on the schematic with junction areas and
-estimated wire loads. No figure here comes from the model or from an extracted
-layout, because neither exists yet, and the run ended in SIGNOFF OPEN, so
-nothing here is signed off. The typical corner is tt, VDD 1.2 V, VDDIO 3.3 V,
-27 C; slow is ss, 1.08 V, 2.7 V, -40 C; fast is ff, 1.32 V, 3.6 V, 85 C.
+The figures below come from two runs. The extracted column is the
+`signoff run` of `make test` on a clean clone of commit 30cada3, which
+simulates the comparator core as extracted from its drawn layout
+(capacitance only) inside the macro, whose other blocks are schematics with
+junction areas and estimated wire loads. The schematic column is
+`signoff sim signoff/akane_pump.toml regulation load_step wakeup restart late_supply efficiency quiescent shutdown --schematic`
+on the sources of commit 815286c, with the core as a schematic without wire
+loads. The decks of that commit still ran at ngspice's tightened trtol of 1,
+where the regulation, late_supply and restart decks now use its usual 7, which
+moves their figures by less than 0.7 mV. Block rows have no core and
+give one figure. No figure comes from the model, which does not exist yet.
+The run ended in SIGNOFF OPEN, so nothing here is signed off. The typical
+corner is tt, VDD 1.2 V, VDDIO 3.3 V, 27 C; slow is ss, 1.08 V, 2.7 V,
+-40 C; fast is ff, 1.32 V, 3.6 V, 85 C. Each figure is the worst over the
+row's corners, and the last column but one says where the extracted figure
+lies.
 
-| Row | Limit | Typical | Worst, where | Bench |
-|---|---|---|---|---|
-| Regulation, lowest VOUT (0 and 500 uA) | 1.10 V min | 1.1762 V at 500 uA | 1.1715 V, fast, 500 uA | regulation |
-| Regulation, highest VOUT (0 and 500 uA) | 1.30 V max | 1.2391 V at 0 uA | 1.2561 V, fast, 0 uA | regulation |
-| Whole circuit at 300 uA, lowest VOUT | 1.10 V min | 1.1829 V | typical only | regulation |
-| Whole circuit at 300 uA, highest VOUT | 1.30 V max | 1.2307 V | typical only | regulation |
-| Load step 0 to 500 uA and back, lowest VOUT | 1.10 V min | 1.1762 V | 1.1721 V, fast | load_step |
-| Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2370 V | 1.2530 V, fast | load_step |
-| Comparator offset, 3 sigma of 30 samples | 15 mV max | slow only | -8.89 / +6.12 mV, slow | offset |
-| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 64.31 % | 64.31 %, typical | efficiency |
-| Quiescent current, no load, 3.3 V | 40 uA max | 21.21 uA | typical only | quiescent |
-| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | fast only | 1.588 uA, fast | shutdown |
-| Wake-up, EN to READY at 300 uA | 4 us max | 1.336 us | 1.786 us, slow | wakeup |
-| Wake-up, lowest VOUT after READY | 1.10 V min | 1.1829 V | 1.1791 V, fast | wakeup |
-| Wake-up, highest VOUT after READY | 1.30 V max | 1.2315 V | 1.2482 V, fast | wakeup |
-| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | slow only | 1.1795 V | regulation |
-| Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | slow only | 1.2408 V | regulation |
-| Wake-up at 500 uA, slow, EN to READY | 4 us max | slow only | 2.136 us | wakeup |
-| Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | slow only | 1.1816 to 1.2022 V | wakeup |
-| Restart 1 us after a phase A transition, highest | 1.30 V max | fast only | 1.2650 V | restart |
-| Restart with CF charged to VDDIO, lowest / highest | 1.10 to 1.30 V | fast only | 1.1215 / 1.2616 V | restart |
-| Late pad supply, READY after the supply arrives | 0 us min | 0.686 us | 0.561 us, fast | late_supply |
-| Late pad supply, VOUT when READY rises | 1.10 V min | 1.2252 V | 1.1671 V, fast | late_supply |
-| Late pad supply, window after READY | 1.10 to 1.30 V | 1.2157 to 1.2253 V | 1.1667 to 1.2358 V, fast | late_supply |
-| Level shifter and driver delay, VDDIO 3.6 V, slow | 6 ns max | slow only | 4.349 ns | shifter_delay |
-| Bottom plate through transitions from 0 V | -0.3 V min | fast only | **-1.047 V, missed** | bot_undershoot |
+| Row | Limit | Schematic | Extracted | Where | Bench |
+|---|---|---|---|---|---|
+| Regulation, lowest VOUT (0 and 500 uA) | 1.10 V min | 1.1744 V | 1.1685 V | fast, 500 uA | regulation |
+| Regulation, highest VOUT (0 and 500 uA) | 1.30 V max | 1.2561 V | 1.2535 V | fast, 0 uA | regulation |
+| Whole circuit at 300 uA, lowest VOUT | 1.10 V min | 1.1837 V | 1.1808 V | typical | regulation |
+| Whole circuit at 300 uA, highest VOUT | 1.30 V max | 1.2319 V | 1.2291 V | typical | regulation |
+| Load step 0 to 500 uA and back, lowest VOUT | 1.10 V min | 1.1740 V | 1.1681 V | fast | load_step |
+| Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2509 V | 1.2515 V | fast | load_step |
+| Comparator offset, 3 sigma of 30 samples | 15 mV max | -8.20 / +5.06 mV | -10.87 / +6.20 mV | slow | offset |
+| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 63.32 % | 62.15 % | fast (64.09 % typical) | efficiency |
+| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | 25.30 uA | typical | quiescent |
+| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | 1.463 uA | 1.464 uA | fast | shutdown |
+| Shutdown current with IREF left on | 2 uA max | 1.463 uA | 1.464 uA | fast | shutdown |
+| Wake-up, EN to READY at 300 uA | 4 us max | 1.684 us | 1.712 us | slow | wakeup |
+| Wake-up, lowest VOUT after READY | 1.10 V min | 1.1805 V | 1.1762 V | fast | wakeup |
+| Wake-up, highest VOUT after READY | 1.30 V max | 1.2494 V | 1.2452 V | fast | wakeup |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | 1.1824 V | 1.1790 V | slow | regulation |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | 1.2430 V | 1.2402 V | slow | regulation |
+| Wake-up at 500 uA, slow, EN to READY | 4 us max | 2.034 us | 2.037 us | slow | wakeup |
+| Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | 1.1812 to 1.2011 V | 1.1809 to 1.1999 V | slow | wakeup |
+| Restart 1 us after a phase A transition, highest | 1.30 V max | 1.2650 V | 1.2650 V | fast | restart |
+| Restart with CF charged to VDDIO, lowest / highest | 1.10 to 1.30 V | 1.1214 / 1.2562 V | 1.1214 / 1.2535 V | fast | restart |
+| Late pad supply, READY after the supply arrives | 0 us min | 0.608 us | 0.585 us | fast | late_supply |
+| Late pad supply, VOUT when READY rises | 1.10 V min | 1.1577 V | 1.1753 V | slow | late_supply |
+| Late pad supply, window after READY | 1.10 to 1.30 V | 1.1576 to 1.2478 V | 1.1752 to 1.2514 V | slow, fast | late_supply |
+| Divider trip point at VOUT, 3 sigma of 30 samples | 15 mV max | -4.07 / +4.38 mV (block) | | slow | divider_trip |
+| Level shifter and driver delay, VDDIO 3.6 V, slow | 6 ns max | 4.349 ns (block) | | slow | shifter_delay |
+| The same at sf, VDDIO 3.6 V, -40 C | 6 ns max | 3.676 ns (block) | | sf_cold_3v6 | shifter_delay |
+| Bias start-up from EN, NBIAS and NCAS at 0 V / NCAS at VDD | 1000 ns max | 123 / 117 ns (block) | | slow | bias_startup |
+| Bias overshoot and settling after a 10 % IREF step | 20 %, 500 ns max | 3.69 %, 127 ns (block) | | slow, fast | bias_step |
+| Bottom plate through transitions from 0 V | -0.3 V min | **-1.047 V, missed** (block) | | fast | bot_undershoot |
 
-The quiescent figure splits into 17.39 uA of analog supply and 3.82 uA of
-controller current, the efficiency figure into 64.79 % for the analog blocks
-alone and 5.68 uA of controller current, and the shutdown figure into
-1.099 uA and 0.489 uA. The controller current comes from its mapped netlist
-as transistors (bench controller_supply) at the activity of each run.
+The comparator offset row of the drawn core alone (signoff/comparator_core.toml,
+row core_offset) gives the same -10.87 / +6.21 mV, and that configuration
+passed DRC, LVS and extraction and ended in SIGNOFF PASS. The shifter row at sf
+is the row of signoff/shifter_crossing.toml, which also passed.
+
+The quiescent figure splits into 21.48 uA of analog supply and 3.82 uA of
+controller current (17.18 uA analog on the schematic). The extracted core
+draws about 3 uA more than its schematic, which is the switching current of
+its wiring. The efficiency figure at the typical corner splits into 64.56 %
+for the analog blocks alone and 5.68 uA of controller current, and the
+shutdown figure into 0.975 uA and 0.489 uA. The controller current comes from
+its mapped netlist as transistors (bench controller_supply) at the activity of
+each run. The quiescent current is averaged over one trip period (11.6 us
+between two PHASE edges), so the pad supply's share (0.31 uA in this run) reads
+either 0 or twice its mean, and the figure carries an uncertainty of about
+1.9 uA (design review C7), well inside the 40 uA limit.
 
 The regulation bench also prints the largest voltages across any HV device of
 the power stage, for the stress section of the datasheet. They are largest at
-VDDIO 3.6 V and 500 uA, where the slow corner gives 3.67 V gate-source,
-4.23 V gate-drain and 2.93 V drain-source. The gate-drain figure includes the
-bottom-plate undershoot of the row above.
+VDDIO 3.6 V and 500 uA, where the extracted run gives 3.66 V gate-source,
+4.24 V gate-drain (fast) and 2.89 V drain-source (slow). The gate-drain figure
+is that of S4 with G4 at VDDIO while BOT is pulled below ground, and belongs
+to the bottom-plate row above, which is open.
 
 ## 3. Repository
 
@@ -147,3 +174,8 @@ signoff/comparator_core.toml (the drawn core alone), signoff/shifter_crossing.to
 installs matplotlib. `make blocks`
 and `make preamp` run the block benches at the typical and slow corners, and
 `make plots` draws the datasheet curves in doc/img from named runs.
+
+On a clean clone of commit 30cada3 with an empty HOME, `.ci/run` (which calls
+`make test`) took 23.8 minutes and 136 CPU-minutes of user time on an 8-core
+machine. The longest single runs are the quiescent run (about 14 minutes), the
+no-load regulation runs and the efficiency runs (about 10 minutes each).
