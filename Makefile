@@ -23,7 +23,7 @@ all: build
 # ---------------------------------------------------------------------------
 # Controller build
 # ---------------------------------------------------------------------------
-build: build/rtl/controller.vvp build/synth/controller_mapped.spice layout
+build: build/rtl/controller.vvp build/synth/controller_mapped.spice build/model/model.vvp layout
 
 build/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	mkdir -p build/rtl
@@ -32,6 +32,10 @@ build/rtl/controller.vvp: rtl/controller.sv rtl/controller_cosim.sv
 build/rtl/controller_tb.vvp: rtl/controller.sv tb/controller_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s controller_tb tb/controller_tb.sv rtl/controller.sv -l $(KIT)/verilog/sg13g2_udp.v -l $(KIT)/verilog/sg13g2_stdcell.v
+
+build/model/model.vvp: model/model_tb.sv model/akane_pump_model.sv rtl/controller.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ -s model_tb $^ -l $(KIT)/verilog/sg13g2_udp.v -l $(KIT)/verilog/sg13g2_stdcell.v
 
 build/synth/controller_mapped.v: rtl/controller.sv synth/controller.ys
 	mkdir -p build/synth
@@ -71,6 +75,10 @@ unit:
 
 testbench: build/rtl/controller_tb.vvp
 	vvp -n build/rtl/controller_tb.vvp
+
+.PHONY: logic
+logic: build/synth/controller_mapped.v build/model/model.vvp
+	$(PYTHON) tools/logic_bench.py
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -119,6 +127,22 @@ plots: layout build/rtl/controller.vvp
 	    --run $(PLOTS)/wakeup --label "wakeup bench, typ, 300 uA"
 	$(PLOT_PY) ripple $(PLOTS)/regulation/spec/regulation/typ_*/regulation.dat doc/img/ripple_typ_300u.png \
 	    --run $(PLOTS)/regulation --label "regulation bench, typ, 300 uA, last 2 us"
+
+# ---------------------------------------------------------------------------
+# Model records
+# ---------------------------------------------------------------------------
+# The model's efficiency over pad supply and load at each corner and its
+# load-step record, with the transistor efficiency at 3.0 V and 500 uA as
+# the check. The CSV files and plots are committed, whatever they show.
+RECORDS := build/records
+
+.PHONY: records
+records: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib==3.11.2"
+	$(SIM) records --corner typ,slow,fast --at vddio=2.7,3.0,3.3,3.6 --out $(RECORDS)/model -j $(JOBS)
+	$(SIM) efficiency --corner typ,slow,fast --at vddio=3.0 --at iload=500e-6 --out $(RECORDS)/transistor -j 3
+	$(PYTHON) tools/plot_records.py $(RECORDS) model/records doc/img
 
 clean:
 	rm -rf build

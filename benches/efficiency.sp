@@ -19,6 +19,9 @@ akane-pump efficiency bench
 .save v(vout) v(xdut.phase) v(vddio_pad) v(vdd_pad) i(vvddio) i(vvdd) i(vload)
 
 .control
+* ngspice tightens trtol to 1 for event-driven nodes. The usual 7 moves the
+* figure by less than 0.1 % in about half the time.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -118,7 +118,8 @@ covers it. Row names refer to signoff/akane_pump.toml and its included limits.
      - None in the circuit, because one comparator cannot tell a collapse
        from the normal 1.19 V at 2.7 V and full load. The datasheet states
        that READY is sticky and needs the clock.
-     - Datasheet.
+     - Datasheet section 8, and the logic bench's scenario with the clock
+       stopped for 3 us after READY (row logic_bench).
    * - M5
      - CI time of about 200 core-minutes.
      - minor
@@ -210,8 +211,9 @@ Each line gives the repair now in the sources and the row or run that covers it.
      - serious
      - Interface requirement: EN is held low until VDD is valid. It stands
        in the README's pin table.
-     - The reset test of the controller, which starts from unknown
-       registers with EN low (pending key logic_reset).
+     - Row logic_reset (bench logic, tb/reset_tb.sv): the mapped netlist
+       on the kit's Verilog cells, from unknown registers with EN low and
+       after EN falls in each wake-up state, 0 unknown outputs.
    * - C3
      - The wake-up plot showed VOUT at -0.25 V before the first
        transition. It predated the load's compliance, and no run of the

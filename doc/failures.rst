@@ -160,7 +160,10 @@ and the fix now in the sources. They are grouped by block.
    0.1 ns print step and trtol 7, the regulation, late_supply and restart
    figures stayed within 0.7 mV, but a ripple peak moved by 1.3 mV in
    load_step at fast and by 1.6 mV in wakeup at slow and 500 uA, so those two
-   decks keep the tightened trtol.
+   decks keep the tightened trtol. The supply decks took trtol 7 later, once
+   each was run at its rows' corners: efficiency moved by at most 0.09 of a
+   point (402 to 226 s at typ), quiescent by 0.12 uA (632 to 459 s) and
+   shutdown by 0.002 uA.
 
 5. Comparator core layout
 =========================
@@ -184,3 +187,35 @@ and the fix now in the sources. They are grouped by block.
    outside 15 mV. The packed routing of 5.1 shortened both, and the bound
    came to -12.2 and +8.9 mV before the latch change of 2.6.
 
+
+6. Model and controller
+=======================
+
+6.1 Controller never cleared in the model
+   The first model run let VOUT fall from 1.2 V to nothing, with RUN, PHASE
+   and READY unknown. The record bench declared EN low at its declaration,
+   which gives no edge, and the controller's clear acts on the falling edge
+   of EN in simulation, while the clock gate kept CLKD still. EN now starts
+   unknown and falls 0.1 ns into the run, and the logic bench does the same.
+   The mapped netlist's flip-flops clear on the level, which the reset test
+   shows.
+
+6.2 Inner nets of the extracted core
+   The model bench first fed the block decks to ngspice as written, and
+   latch_delay stopped on ``.ic v(xdut.xlatch.decb)``, a net that the
+   extracted core calls xlatch_decb. The sign-off renames such nets in its
+   own decks but not in a command's. The bench now maps each inner net to
+   the extracted name when the netlist holds it (tools/model_bench.py,
+   tested in tests/test_model_bench.py).
+
+6.3 A weak switch that the loop absorbs
+   The first choice of planted circuit fault was a switch typed at a tenth
+   of its width. In the model at the slow corner with -15 mV of offset, S1
+   at ten times its resistance left VOUT at 1.167 V, as before, and only
+   delayed READY from 1.34 to 1.76 us, because a slow transfer keeps the
+   stage longer in each phase. The fault that was kept swaps two digits in
+   the length of the divider's foot unit, which moves the trip point and
+   VOUT with it (tests/faults/divider_digit_swap.patch, caught by
+   offset_tolerance_min at 1.010 V). A swap in the upper unit, which raises
+   the trip point to 1.39 V, was not caught at the slow corner either,
+   because 2.7 V cannot lift VOUT above 1.26 V at 300 uA.

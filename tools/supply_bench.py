@@ -81,16 +81,29 @@ def corner_parameters(header):
     return [line for line in header.read_text().splitlines() if line.lower().startswith(".param")]
 
 
+def timed_run(command, folder, log_path):
+    """Runs one child with its output in log_path, and returns its exit
+    status and its own CPU seconds (user and system), which stay correct
+    while other children run beside it."""
+    with open(log_path, "w") as log:
+        child = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    return child.returncode, usage.ru_utime + usage.ru_stime
+
+
 def simulate(name, body, folder):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(body) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    path = folder / f"{name}.log"
+    returncode, cpu = timed_run(["ngspice", "-b", deck.name], folder, path)
+    with open(path, "a") as log:
+        log.write(f"child CPU seconds: {cpu:.2f}\n")
+    log = path.read_text()
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", line, re.I)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice {deck}: {bad[0] if bad else 'exit ' + str(done.returncode)}")
+    if returncode or bad:
+        raise BenchError(f"ngspice {deck}: {bad[0] if bad else 'exit ' + str(returncode)}")
     return log
 
 
@@ -164,19 +177,25 @@ def shutdown(header, netlist, folder):
             "ishdn_ctrl_ua": control * 1e6}
 
 
-def main(argv):
-    benches = {"efficiency": efficiency, "quiescent": quiescent, "shutdown": shutdown}
+def command_bench(program, benches, argv, run):
+    """Runs the bench that argv names through run(bench), prints its figures
+    and returns the exit status of a sign-off command."""
     if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: supply_bench.py {{{'|'.join(benches)}}}", file=sys.stderr)
+        print(f"usage: {program} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        figures = benches[argv[0]](*environment())
+        figures = run(benches[argv[0]])
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"supply_bench.py {argv[0]}: failed: {error}", file=sys.stderr)
+        print(f"{program} {argv[0]}: failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    benches = {"efficiency": efficiency, "quiescent": quiescent, "shutdown": shutdown}
+    return command_bench("supply_bench.py", benches, argv, lambda bench: bench(*environment()))
 
 
 if __name__ == "__main__":

@@ -25,11 +25,13 @@ xpre   vdd 0 vref fb nbias ncas out outref preamp
 * Each trip point is the VOUT at which the selected tap crosses the 0.8 V
 * reference. FB drives only a gate, so a DC sweep gives it.
 .control
-save v(fb)
+save v(fb) i(vout)
 dc vout 1.0 1.4 0.5m
 meas dc vout_trip when v(fb)=0.8
+meas dc i_divider find i(vout) at=1.2
 let trip_error_mv = (vout_trip - 1.2)*1000
-print vout_trip trip_error_mv
+let r_divider_kohm = -1.2/i_divider/1000
+print vout_trip trip_error_mv r_divider_kohm
 
 alterparam check=1
 reset

@@ -65,7 +65,8 @@ on the sources of commit 815286c, with the core as a schematic without wire
 loads. The decks of that commit still ran at ngspice's tightened trtol of 1,
 where the regulation, late_supply and restart decks now use its usual 7, which
 moves their figures by less than 0.7 mV. Block rows have no core and
-give one figure. No figure comes from the model, which does not exist yet.
+give one figure. The model's rows and the controller's rows follow the
+table.
 The run ended in SIGNOFF OPEN, so nothing here is signed off. The typical
 corner is tt, VDD 1.2 V, VDDIO 3.3 V, 27 C; slow is ss, 1.08 V, 2.7 V,
 -40 C; fast is ff, 1.32 V, 3.6 V, 85 C. Each figure is the worst over the
@@ -104,6 +105,26 @@ lies.
 | Bias overshoot and settling after a 10 % IREF step | 20 %, 500 ns max | 3.69 %, 127 ns (block) | | slow, fast | bias_step |
 | Bottom plate through transitions from 0 V | -0.3 V min | **-1.047 V, missed** (block) | | fast | bot_undershoot |
 
+The model's rows come from the real-number model (model/), whose parameters
+the same bench takes from block benches at the row's corner through the
+sign-off netlist (extracted core, schematic blocks). The controller's rows
+come from Icarus and from the stock OpenROAD flow. Each was run once by the
+command in the last column, on the sources of this landing.
+
+| Row | Limit | Figure | Source | Command |
+|---|---|---|---|---|
+| Model against transistors, mean VOUT at 300 uA, typical | 10 mV max | 0.97 mV (1.2070 against 1.2060 V) | model and extracted | `signoff sim signoff/akane_pump.toml agreement --corner typ --at iload=300e-6` |
+| Offset tolerance, measured mean plus and minus 3 sigma at FB (+6.20 and -10.87 mV), slow, 300 uA | 1.10 to 1.30 V | 1.1733 to 1.2155 V | model, offset of the extracted core | `signoff sim signoff/akane_pump.toml offset_tolerance --corner slow --at iload=300e-6` |
+| Logic bench failures | 0 | 0 of 29200 checks | RTL in the model | `signoff sim signoff/akane_pump.toml logic` |
+| Outputs unknown after reset | 0 | 0 | mapped netlist | the same |
+| Setup slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.348 ns (slow) | routed | `signoff sim signoff/akane_pump.toml flow` |
+| Hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.119 ns (fast) | routed | the same |
+| Route and antenna violations | 0 | 0 | routed | the same |
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by
+corner with its source, the model's equations and parameters, its records of
+efficiency and load steps, the controller and the macro's area.
+
 The comparator offset row of the drawn core alone (signoff/comparator_core.toml,
 row core_offset) gives the same -10.87 / +6.21 mV, and that configuration
 passed DRC, LVS and extraction and ended in SIGNOFF PASS. The shifter row at sf
@@ -134,8 +155,10 @@ to the bottom-plate row above, which is open.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level akane_pump.spice |
 | layout/ | the KLayout script that draws the comparator core, and its PNG renderer |
-| rtl/, tb/, synth/ | the controller in SystemVerilog, its Icarus testbench and its Yosys script |
-| benches/ | ngspice decks of the whole macro; benches/blocks/ holds the block benches |
+| rtl/, tb/, synth/ | the controller in SystemVerilog, its Icarus testbenches (with the logic bench around the model and the reset test) and its Yosys script |
+| model/ | the real-number model of the macro, its record bench and the committed records (model/records/, written by tools/plot_records.py) |
+| flow/ | the controller's settings, constraints and run script for the stock OpenROAD flow |
+| benches/ | ngspice decks of the whole macro; benches/blocks/ holds the block benches and benches/model/ the model's own block benches |
 | tools/ | the measurements used by the benches, the netlist typing script, the rule scripts and the plot script |
 | tests/ | tests of the measurements and scripts; their inputs are in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
@@ -149,7 +172,8 @@ maintained by hand since.
 ## 4. Tools and test command
 
 The project needs the machine's ngspice 45 (with d_cosim and Icarus support),
-Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen, the
+Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen,
+OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the
 IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for the
 plots), and the sign-off command `signoff`. `signoff` is the project's
 sign-off: it runs the benches at the corners of the specification and holds
@@ -162,7 +186,8 @@ The test command is
 
     make test
 
-which builds the controller model for d_cosim, synthesises the controller and
+which builds the controller model for d_cosim and the real-number model,
+synthesises the controller and
 types its mapped netlist as SPICE, draws the comparator core with KLayout, runs
 the unit tests, the project's rule scripts on the drawn core (LU.b and the
 wide-metal spacing rules) and the controller testbench, prints
@@ -174,6 +199,10 @@ signoff/comparator_core.toml (the drawn core alone), signoff/shifter_crossing.to
 installs matplotlib. `make blocks`
 and `make preamp` run the block benches at the typical and slow corners, and
 `make plots` draws the datasheet curves in doc/img from named runs.
+`make records` runs the model's efficiency over pad supply and load at the
+three corners and its 240 us load-step record, checks the efficiency against
+the transistors at 3.0 V and 500 uA, and writes model/records and the
+model's plots. `make logic` runs the logic bench and the reset test alone.
 
 On a clean clone of commit 30cada3 with an empty HOME, `.ci/run` (which calls
 `make test`) took 23.8 minutes and 136 CPU-minutes of user time on an 8-core
