@@ -117,7 +117,10 @@ the slow corner) replaces the corner's pad supply and keeps the rest.
 The typ, slow and fast columns below are the extracted comparator core inside
 the macro, whose other blocks are schematics with junction areas and estimated
 wire loads, from the ``signoff run`` of ``make test`` on a clean clone of
-commit 30cada3. The last column is the worst over the row's corners on the
+commit 0344516. That run repeats every figure of the clean-clone run of
+30cada3, which the other sections cite, except the efficiency, quiescent and
+shutdown rows, whose decks now run at ngspice's usual trtol of 7 (at most
+0.09 of a point, 0.13 uA and 0.002 uA apart). The last column is the worst over the row's corners on the
 schematic core without wire loads, from
 ``signoff sim signoff/akane_pump.toml regulation load_step wakeup restart late_supply efficiency quiescent shutdown --schematic``
 on the sources of commit 815286c, whose decks still ran at ngspice's tightened
@@ -145,10 +148,10 @@ Wake-up at 300 uA, highest VOUT after READY (V)        1.30 max      1.2301    1
 Wake-up at 500 uA, EN to READY (us)                    4 max                   2.037               2.034
 Wake-up at 500 uA, lowest VOUT after READY (V)         1.10 min                1.1809              1.1812
 Wake-up at 500 uA, highest VOUT after READY (V)        1.30 max                1.1999              1.2011
-Efficiency at 500 uA, VDDIO 3.0 V, both rails (%)      45 min        64.09     63.64     62.15     63.32
-Quiescent current, no load, both rails (uA)            40 max        25.30                         21.01
-Shutdown current, both rails (uA)                      2 max                             1.464     1.463
-Shutdown current with IREF left on (uA)                2 max                             1.464     1.463
+Efficiency at 500 uA, VDDIO 3.0 V, both rails (%)      45 min        64.03     63.61     62.07     63.32
+Quiescent current, no load, both rails (uA)            40 max        25.43                         21.01
+Shutdown current, both rails (uA)                      2 max                             1.466     1.463
+Shutdown current with IREF left on (uA)                2 max                             1.466     1.463
 Comparator offset, lower 3-sigma bound (mV)            -15 min                 -10.87              -8.20
 Comparator offset, upper 3-sigma bound (mV)            15 max                  +6.20               +5.06
 Restart 1 us after a phase A transition, highest (V)   1.30 max                          1.2650    1.2650
@@ -171,15 +174,15 @@ before it arrives.
 Efficiency, quiescent and shutdown currents count both rails. The
 controller's share in each comes from its mapped netlist simulated as
 transistors at the activity of the run (bench controller_supply), and is
-added to the whole-macro figure. In the 30cada3 run these shares are as
+added to the whole-macro figure. In the 0344516 run these shares are as
 follows.
 
-* Efficiency at typ: 64.56 % for the analog blocks alone, with 5.68 uA of
+* Efficiency at typ: 64.50 % for the analog blocks alone, with 5.68 uA of
   controller current (5.71 uA slow, 7.42 uA fast).
-* Quiescent: 21.48 uA analog and 3.82 uA controller. The extracted core draws
+* Quiescent: 21.60 uA analog and 3.82 uA controller. The extracted core draws
   about 3 uA more than its schematic, which is the switching current of its
   wiring.
-* Shutdown: 0.975 uA analog and 0.489 uA controller.
+* Shutdown: 0.977 uA analog and 0.489 uA controller.
 
 The quiescent current is averaged over one trip period (11.6 us between two
 PHASE edges), so the pad supply's share (0.31 uA) reads either 0 or twice its
@@ -266,16 +269,16 @@ extracted core).
 ========  ===========  =================  ==========
 Corner    Model (%)    Transistors (%)    Difference
 ========  ===========  =================  ==========
-typ       64.99        64.09              +0.90
-slow      64.79        63.64              +1.15
-fast      64.05        62.15              +1.90
+typ       64.99        64.03              +0.96
+slow      64.79        63.61              +1.18
+fast      64.05        62.07              +1.99
 ========  ===========  =================  ==========
 
 The model reads high by one to two points. It charges the controller at its
 idle current (3.8 uA at typ) where the transistor bench counts it at the
 activity of each run (5.7 uA at typ), and it has no crowbar current in the
 level shifters beyond their measured charge per transition. At no load and
-3.3 V the model draws 22.45 uA at typ from both rails, against 25.30 uA from
+3.3 V the model draws 22.45 uA at typ from both rails, against 25.43 uA from
 the transistors (section 4).
 
 5.4 Load step
@@ -416,8 +419,10 @@ and it needs the clock. EN low clears it at once without a clock. With CLK
 stopped and EN high, no decision is made and no transition follows, so READY
 stays high while the load discharges the output capacitor. At 500 uA with
 1 nF, VOUT leaves the window in about 0.2 us. That figure is a hand
-calculation of the design review (doc/design_review.rst, M4) and was not
-simulated. The circuit has no fix for it, because one comparator cannot tell
+calculation of the design review (doc/design_review.rst, M4). The logic
+bench stops the clock for 3 us after READY around the model and checks that
+READY stays high and that the stage resumes when the clock returns
+(section 12). The circuit has no fix for it, because one comparator cannot tell
 a collapse from the normal 1.19 V at 2.7 V and full load. A system that may
 stop CLK while EN is high should not rely on READY until EN has been cycled.
 

@@ -253,7 +253,10 @@ Each line gives the repair now in the sources and the row or run that covers it.
        with it and dropped, and load_step and wakeup keep trtol 1 (failures
        4.6). The suite took 136.0 CPU-minutes (user time) and 23.8 minutes
        on this 8-core machine, with the drawn core, its own configuration,
-       the crossing row and the bias rows added.
+       the crossing row and the bias rows added. With the model, logic and
+       flow benches and their faults added, and the supply decks at trtol 7
+       too, the clean-clone run of 0344516 took 144.0 CPU-minutes and
+       21.3 minutes.
      - The user time of ``time .ci/run`` on a clean clone, and each bench's
        time from its ngspice log (``rusage totalcputime``).
    * - C7

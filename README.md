@@ -56,7 +56,7 @@ low, and the shutdown current with IREF on is a row of its own.
 ## 2. Results
 
 The figures below come from two runs. The extracted column is the
-`signoff run` of `make test` on a clean clone of commit 30cada3, which
+`signoff run` of `make test` on a clean clone of commit 0344516, which
 simulates the comparator core as extracted from its drawn layout
 (capacitance only) inside the macro, whose other blocks are schematics with
 junction areas and estimated wire loads. The schematic column is
@@ -64,7 +64,10 @@ junction areas and estimated wire loads. The schematic column is
 on the sources of commit 815286c, with the core as a schematic without wire
 loads. The decks of that commit still ran at ngspice's tightened trtol of 1,
 where the regulation, late_supply and restart decks now use its usual 7, which
-moves their figures by less than 0.7 mV. Block rows have no core and
+moves their figures by less than 0.7 mV. The efficiency, quiescent and
+shutdown decks took trtol 7 in 0344516 too, which moved their figures by at
+most 0.09 of a point, 0.13 uA and 0.002 uA against the clean-clone run of
+30cada3, and every other figure of that run is the same. Block rows have no core and
 give one figure. The model's rows and the controller's rows follow the
 table.
 The run ended in SIGNOFF OPEN, so nothing here is signed off. The typical
@@ -82,10 +85,10 @@ lies.
 | Load step 0 to 500 uA and back, lowest VOUT | 1.10 V min | 1.1740 V | 1.1681 V | fast | load_step |
 | Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2509 V | 1.2515 V | fast | load_step |
 | Comparator offset, 3 sigma of 30 samples | 15 mV max | -8.20 / +5.06 mV | -10.87 / +6.20 mV | slow | offset |
-| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 63.32 % | 62.15 % | fast (64.09 % typical) | efficiency |
-| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | 25.30 uA | typical | quiescent |
-| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | 1.463 uA | 1.464 uA | fast | shutdown |
-| Shutdown current with IREF left on | 2 uA max | 1.463 uA | 1.464 uA | fast | shutdown |
+| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 63.32 % | 62.07 % | fast (64.03 % typical) | efficiency |
+| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | 25.43 uA | typical | quiescent |
+| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | 1.463 uA | 1.466 uA | fast | shutdown |
+| Shutdown current with IREF left on | 2 uA max | 1.463 uA | 1.466 uA | fast | shutdown |
 | Wake-up, EN to READY at 300 uA | 4 us max | 1.684 us | 1.712 us | slow | wakeup |
 | Wake-up, lowest VOUT after READY | 1.10 V min | 1.1805 V | 1.1762 V | fast | wakeup |
 | Wake-up, highest VOUT after READY | 1.30 V max | 1.2494 V | 1.2452 V | fast | wakeup |
@@ -130,12 +133,12 @@ row core_offset) gives the same -10.87 / +6.21 mV, and that configuration
 passed DRC, LVS and extraction and ended in SIGNOFF PASS. The shifter row at sf
 is the row of signoff/shifter_crossing.toml, which also passed.
 
-The quiescent figure splits into 21.48 uA of analog supply and 3.82 uA of
+The quiescent figure splits into 21.60 uA of analog supply and 3.82 uA of
 controller current (17.18 uA analog on the schematic). The extracted core
 draws about 3 uA more than its schematic, which is the switching current of
-its wiring. The efficiency figure at the typical corner splits into 64.56 %
+its wiring. The efficiency figure at the typical corner splits into 64.50 %
 for the analog blocks alone and 5.68 uA of controller current, and the
-shutdown figure into 0.975 uA and 0.489 uA. The controller current comes from
+shutdown figure into 0.977 uA and 0.489 uA. The controller current comes from
 its mapped netlist as transistors (bench controller_supply) at the activity of
 each run. The quiescent current is averaged over one trip period (11.6 us
 between two PHASE edges), so the pad supply's share (0.31 uA in this run) reads
@@ -204,7 +207,11 @@ three corners and its 240 us load-step record, checks the efficiency against
 the transistors at 3.0 V and 500 uA, and writes model/records and the
 model's plots. `make logic` runs the logic bench and the reset test alone.
 
-On a clean clone of commit 30cada3 with an empty HOME, `.ci/run` (which calls
-`make test`) took 23.8 minutes and 136 CPU-minutes of user time on an 8-core
-machine. The longest single runs are the quiescent run (about 14 minutes), the
-no-load regulation runs and the efficiency runs (about 10 minutes each).
+On a clean clone of commit 0344516 with an empty HOME, `.ci/run` (which calls
+`make test`) took 21.3 minutes and 144.0 CPU-minutes of user time on an 8-core
+machine, against 23.8 minutes and 136.0 CPU-minutes for 30cada3 before the
+model, logic and flow benches were added. The longest single runs are the
+regulation runs (up to about 9 minutes), the quiescent run (7.8 minutes with
+its controller run), the load-step and wake-up runs (about 7 minutes each)
+and the offset tolerance bench (5.7 minutes, of which 30 offset samples take
+most).
