@@ -267,7 +267,9 @@ Each line gives the repair now in the sources and the row or run that covers it.
      - The quiescent figure's note.
    * - C8
      - The regulation bench shows 4.23 V gate to drain on S4 at the slow
-       corner and 3.6 V, with G4 at VDDIO while BOT is pulled below ground.
+       corner and 3.6 V, with G4 at VDDIO while BOT is pulled below ground
+       (4.21 V there and 4.24 V at the fast corner and 500 uA in the
+       clean-clone run of 30cada3).
      - serious
      - None here. It belongs to the open bottom-plate row.
      - Row bot_undershoot_fast_min, pending, and the stress note of the

@@ -62,7 +62,8 @@ simulates the comparator core as extracted from its drawn layout
 junction areas and estimated wire loads. The schematic column is
 `signoff sim signoff/akane_pump.toml regulation load_step wakeup restart late_supply efficiency quiescent shutdown --schematic`
 on the sources of commit 815286c, with the core as a schematic without wire
-loads. The decks of that commit still ran at ngspice's tightened trtol of 1,
+loads, and its offset is
+`signoff sim signoff/comparator_core.toml offset --corner typ,slow,fast --schematic`. The decks of that commit still ran at ngspice's tightened trtol of 1,
 where the regulation, late_supply and restart decks now use its usual 7, which
 moves their figures by less than 0.7 mV. The efficiency, quiescent and
 shutdown decks took trtol 7 in 0344516 too, which moved their figures by at
@@ -92,7 +93,7 @@ lies.
 | Wake-up, EN to READY at 300 uA | 4 us max | 1.684 us | 1.712 us | slow | wakeup |
 | Wake-up, lowest VOUT after READY | 1.10 V min | 1.1805 V | 1.1762 V | fast | wakeup |
 | Wake-up, highest VOUT after READY | 1.30 V max | 1.2494 V | 1.2452 V | fast | wakeup |
-| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | 1.1824 V | 1.1790 V | slow | regulation |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | 1.1824 V | 1.1789 V | slow | regulation |
 | Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | 1.2430 V | 1.2402 V | slow | regulation |
 | Wake-up at 500 uA, slow, EN to READY | 4 us max | 2.034 us | 2.037 us | slow | wakeup |
 | Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | 1.1812 to 1.2011 V | 1.1809 to 1.1999 V | slow | wakeup |
@@ -147,8 +148,9 @@ either 0 or twice its mean, and the figure carries an uncertainty of about
 
 The regulation bench also prints the largest voltages across any HV device of
 the power stage, for the stress section of the datasheet. They are largest at
-VDDIO 3.6 V and 500 uA, where the extracted run gives 3.66 V gate-source,
-4.24 V gate-drain (fast) and 2.89 V drain-source (slow). The gate-drain figure
+VDDIO 3.6 V and 500 uA, where the extracted run gives 3.66 V gate-source
+and 2.89 V drain-source (slow with VDDIO 3.6 V) and 4.24 V gate-drain
+(fast). The gate-drain figure
 is that of S4 with G4 at VDDIO while BOT is pulled below ground, and belongs
 to the bottom-plate row above, which is open.
 
@@ -209,7 +211,8 @@ model's plots. `make logic` runs the logic bench and the reset test alone.
 
 On a clean clone of commit 0344516 with an empty HOME, `.ci/run` (which calls
 `make test`) took 21.3 minutes and 144.0 CPU-minutes of user time on an 8-core
-machine, against 23.8 minutes and 136.0 CPU-minutes for 30cada3 before the
+machine (22.0 minutes and 146.1 CPU-minutes for 866c448, whose sources differ
+only in documents), against 23.8 minutes and 136.0 CPU-minutes for 30cada3 before the
 model, logic and flow benches were added. The longest single runs are the
 regulation runs (up to about 9 minutes), the quiescent run (7.8 minutes with
 its controller run), the load-step and wake-up runs (about 7 minutes each)
