@@ -77,7 +77,7 @@ testbench: build/rtl/controller_tb.vvp
 	vvp -n build/rtl/controller_tb.vvp
 
 .PHONY: logic
-logic: build/synth/controller_mapped.v build/model/model.vvp
+logic: build/synth/controller_mapped.v
 	$(PYTHON) tools/logic_bench.py
 
 pending:

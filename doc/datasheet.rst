@@ -727,8 +727,9 @@ only keeps the stage longer in each phase. S2 at 33 times its resistance
 (1.6 kohm) was needed to take VOUT below the window. The divider's trip
 point moves VOUT one for one, so the planted circuit fault
 (tests/faults/divider_digit_swap.patch, the foot unit typed at 315.2 um in
-place of 135.2 um) takes the trip point to 1.04 V and VOUT to 1.010 V in
-this bench, and row offset_tolerance_min catches it.
+place of 135.2 um) takes the trip point to 1.04 V and VOUT to 1.016 V in
+this bench, and row offset_tolerance_min catches it (faults check of the
+``make test`` sign-off on the clean clones of 0344516 and later).
 
 12. Controller
 ==============

@@ -210,12 +210,16 @@ and the fix now in the sources. They are grouped by block.
 
 6.3 A weak switch that the loop absorbs
    The first choice of planted circuit fault was a switch typed at a tenth
-   of its width. In the model at the slow corner with -15 mV of offset, S1
-   at ten times its resistance left VOUT at 1.167 V, as before, and only
+   of its width. In the model at the slow corner with -15 mV of offset
+   (model.vvp run alone with the slow parameters of the offset_tolerance
+   bench, not a bench of its own), S1 at ten times its resistance left VOUT
+   at 1.167 V, as before, and only
    delayed READY from 1.34 to 1.76 us, because a slow transfer keeps the
    stage longer in each phase. The fault that was kept swaps two digits in
    the length of the divider's foot unit, which moves the trip point and
    VOUT with it (tests/faults/divider_digit_swap.patch, caught by
-   offset_tolerance_min at 1.010 V). A swap in the upper unit, which raises
-   the trip point to 1.39 V, was not caught at the slow corner either,
-   because 2.7 V cannot lift VOUT above 1.26 V at 300 uA.
+   offset_tolerance_min at 1.016 V in the sign-off's faults check). A swap
+   in the upper unit, which raises the trip point to 1.39 V, was not caught
+   at the slow corner either, because 2.7 V cannot lift VOUT above 1.26 V
+   at 300 uA (a run of offset_tolerance on a patched copy, then model.vvp
+   alone).

@@ -169,14 +169,6 @@ def model_run(folder, name, plusargs):
     return measure.load(trace), cpu
 
 
-def corner_supplies():
-    try:
-        return {"vddio": float(os.environ.get("SIGNOFF_VDDIO") or os.environ["SIGNOFF_vddio"]),
-                "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set") from None
-
-
 def run_parameter(name):
     for key in (f"SIGNOFF_{name.upper()}", f"SIGNOFF_{name}"):
         if key in os.environ:
@@ -184,10 +176,12 @@ def run_parameter(name):
     raise BenchError(f"the run has no parameter {name}")
 
 
-def ready_time(columns, after=0.0):
-    time = measure.column(columns, "time")
-    rising = [moment for moment in measure.crossings(time, measure.column(columns, "ready"), READY_LEVEL)
-              if moment > after]
+def corner_supplies():
+    return {"vddio": run_parameter("vddio"), "vdd": run_parameter("vdd")}
+
+
+def ready_time(columns):
+    rising = measure.crossings(measure.column(columns, "time"), measure.column(columns, "ready"), READY_LEVEL)
     if not rising:
         raise BenchError("READY never rose")
     return rising[0]
@@ -273,8 +267,6 @@ def offset_tolerance(header, netlist, folder, pool):
 
 
 RECORD_LOADS = (0.0, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 300e-6, 400e-6, 500e-6)
-STEP_LEVELS = ((0.0, 20e-6), (50e-6, 60e-6), (300e-6, 100e-6), (500e-6, 140e-6), (0.0, 170e-6),
-               (500e-6, 200e-6), (0.0, 230e-6))
 
 
 def supply_figures(columns, start, supplies):
