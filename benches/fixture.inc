@@ -2,7 +2,7 @@
 * fixture.inc  supplies, clock, reference and load around the macro
 * ===========================================================================
 
-.param iload=0 en_rise=50n en_fall=1 en_rise2=2 vddio_late=0 vddio_on=1 iref_on=0
+.param iload=0 en_rise=50n en_fall=1 en_rise2=2 vddio_late=0 vddio_on=1 iref_on=0 clk_high=12n
 
 * supplies
 * With vddio_late = 1 the pad supply is absent until vddio_on and then ramps
@@ -32,7 +32,7 @@ ciref iref 0 0.2p
 ven  en_pad 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0 {en_rise2} 0 {en_rise2+1n} {vdd})
 ren  en_pad en 1k
 cen  en 0 5f
-vclk clk_pad 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+vclk clk_pad 0 pulse(0 {vdd} 5n 0.5n 0.5n {clk_high} 25n)
 rclk clk_pad clk 100
 
 * load

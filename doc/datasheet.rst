@@ -65,8 +65,12 @@ READY    output     VDD             VOUT has reached regulation after wake-up
 
 EN is the only clear of the controller's flip-flops. It must be held low while
 VDD ramps and until VDD is within its range, because an EN that is already
-high when VDD arrives can leave READY high or skip the soft-start. IREF may
-stay on in shutdown, since a switch at the pin opens its path while EN is low.
+high when VDD arrives can leave READY high or skip the soft-start. EN must
+also be held low until VDDIO is within its range. The macro has no VDDIO
+monitor, so with EN high during a slow pad-supply ramp READY rises as soon as
+the stage can lift VOUT past the check point, near 2.4 V of VDDIO, where a
+load step can take VOUT out of the window (section 5.5). IREF may stay on in
+shutdown, since a switch at the pin opens its path while EN is low.
 
 3. Operating conditions
 =======================
@@ -87,7 +91,7 @@ Clock CLK                             40                MHz
 ===========================  =======  =======  =======  =====
 
 The output capacitor is placed outside the macro, and EN must be held low
-until VDD is within its range (section 2).
+until both VDD and VDDIO are within their ranges (section 2).
 
 4. Electrical characteristics
 =============================
@@ -297,6 +301,27 @@ After READY, VOUT stays between 1.1752 and 1.2371 V at typ, 1.1797 and
 1.2107 V at slow (2.7 V) and 1.1692 and 1.2524 V at fast (3.6 V). The
 transistor bench load_step (0 to 500 uA and back with 10 ns edges) gives
 1.1681 to 1.2515 V at the fast corner (section 4).
+
+5.5 Pad supply ramp with EN high
+--------------------------------
+
+The record below ramps VDDIO from 0 to 3.3 V in 100 us with EN already high
+and 300 uA drawn, and steps the load to 500 uA 1 us after READY rises. It
+shows why EN must stay low until VDDIO is within its range (section 2).
+
+.. figure:: img/model_vddio_ramp.png
+
+   Pad supply and VOUT envelope at the typical corner, in 250 ns bins, with
+   READY marked. Model, from ``make records`` (build/records/model), collected
+   in model/records/vddio_ramp_typ.csv.
+
+The drivers start near 2 V of VDDIO, and the stage then lifts VOUT as fast as
+the pad supply allows. READY rises at RAMP_READY_US us, when the check point is
+first passed, with VDDIO at only RAMP_VDDIO V and VOUT at RAMP_VOUT V. A 2:1 stage
+at that pad supply has almost no headroom left, so the 500 uA step takes VOUT
+down to RAMP_VOUT_MIN V before VDDIO has risen far enough to hold it. The
+records bench prints the same four figures at every corner and pad supply
+of ``make records``.
 
 6. Comparator
 =============

@@ -15,6 +15,8 @@ module model_tb;
   real   t_stop     = 30000.0;   // ns
   real   en_rise    = 50.5;      // ns, as the transistor fixture's EN
   real   trace_step = 0.5;       // ns
+  real   t_ramp     = 100000.0;  // ns, pad supply ramp of the vddio_ramp profile
+  real   t_step     = 1000.0;    // ns, READY to the 500 uA step of that profile
   string trace_file = "model.dat";
   string profile    = "constant";
 
@@ -27,6 +29,8 @@ module model_tb;
     void'($value$plusargs("trace_step=%f", trace_step));
     void'($value$plusargs("trace=%s", trace_file));
     void'($value$plusargs("profile=%s", profile));
+    void'($value$plusargs("t_ramp=%f", t_ramp));
+    void'($value$plusargs("t_step=%f", t_step));
   end
 
   // ---------------------------------------------------------------------------
@@ -67,7 +71,7 @@ module model_tb;
   end
 
   initial begin
-    vddio = vddio_set;
+    vddio = (profile == "vddio_ramp") ? 0.0 : vddio_set;
     vdd   = vdd_set;
     vss   = 0.0;
     vref  = 0.8;
@@ -91,6 +95,21 @@ module model_tb;
       #30000 ramp(0.0);
     end
 
+  // Pad supply ramp with EN already high
+  // VDDIO rises from 0 in 1000 steps while the load draws iload; a 500 uA
+  // step follows READY, where the output has the least margin.
+  initial
+    if (profile == "vddio_ramp") begin
+      fork
+        for (int k = 1; k <= 1000; k++)
+          #(t_ramp / 1000.0) vddio = vddio_set * k / 1000.0;
+        begin
+          wait (ready === 1'b1);
+          #(t_step) ramp(500.0e-6);
+        end
+      join_none
+    end
+
   task automatic ramp(input real target);
     real start;
     start = iload;
@@ -110,10 +129,10 @@ module model_tb;
       $display("model_tb: cannot write %s", trace_file);
       $fatal(1);
     end
-    $fdisplay(trace, "time vout phase ready iload q_vddio q_vdd");
+    $fdisplay(trace, "time vout phase ready iload q_vddio q_vdd vddio");
     forever begin
-      $fdisplay(trace, "%.4e %.6e %0d %0d %.4e %.6e %.6e", $realtime * 1.0e-9, vout,
-                dut.phase === 1'b1, ready === 1'b1, iload, q_vddio, q_vdd);
+      $fdisplay(trace, "%.4e %.6e %0d %0d %.4e %.6e %.6e %.4f", $realtime * 1.0e-9, vout,
+                dut.phase === 1'b1, ready === 1'b1, iload, q_vddio, q_vdd, vddio);
       #(trace_step);
     end
   end

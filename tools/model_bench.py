@@ -339,7 +339,44 @@ def records(header, netlist, folder, pool):
             window = vout[start:stop]
             table.write(f"{time_axis[start] * 1e6:.4f},{load[start] * 1e6:.4g},{min(window):.5f},{max(window):.5f}\n")
             start = stop
+
+    figures.update(supply_ramp(folder, base))
     return figures
+
+
+def supply_ramp(folder, base):
+    """The pad supply ramping from 0 in 100 us with EN high and 300 uA,
+    and 500 uA from 1 us after READY: where READY rises, and how far the
+    step then takes VOUT."""
+    columns, _ = model_run(folder, "model_vddio_ramp",
+                           {**base, "vout0": 0.0, "vfly0": 0.0, "iload": 300e-6, "profile": "vddio_ramp",
+                            "t_ramp": 100000.0, "t_step": 1000.0, "t_stop": 110000.0, "trace_step": 2.0})
+    time_axis = measure.column(columns, "time")
+    vout = measure.column(columns, "vout")
+    vddio = measure.column(columns, "vddio")
+    load = measure.column(columns, "iload")
+    ready_at = ready_time(columns)
+    stepped = [moment for moment, drawn in zip(time_axis, load) if drawn > 400e-6]
+    if not stepped:
+        raise BenchError("the 500 uA step never came")
+    low, _ = measure.extremes(time_axis, vout, stepped[0], time_axis[-1])
+    bin_width = 250e-9
+    with open(folder / "vddio_ramp.csv", "w") as table:
+        table.write("time_us,vddio_v,iload_ua,ready,vout_min_v,vout_max_v\n")
+        start = 0
+        while start < len(time_axis):
+            edge = time_axis[start] + bin_width
+            stop = start
+            while stop < len(time_axis) and time_axis[stop] < edge:
+                stop += 1
+            window = vout[start:stop]
+            table.write(f"{time_axis[start] * 1e6:.3f},{vddio[start]:.4f},{load[start] * 1e6:.4g},"
+                        f"{max(measure.column(columns, 'ready')[start:stop]):.0f},{min(window):.5f},{max(window):.5f}\n")
+            start = stop
+    return {"ramp_ready_us": ready_at * 1e6,
+            "ramp_vddio_at_ready": measure.interpolate(time_axis, vddio, ready_at),
+            "ramp_vout_at_ready": measure.interpolate(time_axis, vout, ready_at),
+            "ramp_vout_min_step": low}
 
 
 def main(argv):

@@ -61,6 +61,18 @@ def load_step(root, corner):
     raise RecordError(f"no records run at {corner} with VDDIO {CORNER_VDDIO[corner]} V")
 
 
+def supply_ramp(root):
+    """The pad-supply ramp record of the typical run at 3.3 V."""
+    for folder in run_folders(root, "records"):
+        match = re.match(r"typ_vddio_([\d.]+)$", folder.name)
+        if match and abs(float(match[1]) - CORNER_VDDIO["typ"]) < 1e-6:
+            path = folder / "vddio_ramp.csv"
+            if not path.is_file():
+                raise RecordError(f"{folder} has no vddio_ramp.csv")
+            return read_rows(path)
+    raise RecordError(f"no records run at typ with VDDIO {CORNER_VDDIO['typ']} V")
+
+
 def transistor_efficiency(root):
     found = {}
     for folder in run_folders(root, "efficiency"):
@@ -102,6 +114,37 @@ def write_csv(path, header, rows):
         table.write(",".join(header) + "\n")
         for row in rows:
             table.write(",".join(str(value) for value in row) + "\n")
+
+
+def ramp_plot(rows, image_folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time_us = [float(row["time_us"]) for row in rows]
+    ready = [index for index, row in enumerate(rows) if row["ready"] == "1"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.2), sharex=True,
+                                         gridspec_kw={"height_ratios": [1, 2]})
+    top.plot(time_us, [float(row["vddio_v"]) for row in rows], color="tab:gray")
+    top.set_ylabel("VDDIO (V)")
+    bottom.fill_between(time_us, [float(row["vout_min_v"]) for row in rows],
+                        [float(row["vout_max_v"]) for row in rows], color="tab:blue", linewidth=0)
+    bottom.axhline(1.10, color="tab:red", linewidth=0.8)
+    bottom.axhline(1.30, color="tab:red", linewidth=0.8)
+    if ready:
+        first = rows[ready[0]]
+        for axis in (top, bottom):
+            axis.axvline(float(first["time_us"]), color="tab:green", linewidth=0.8)
+        top.annotate(f"READY, VDDIO {float(first['vddio_v']):.2f} V", (float(first["time_us"]), 0.3),
+                     xytext=(4, 0), textcoords="offset points", fontsize=8, color="tab:green")
+    bottom.set_ylim(0.9, 1.35)
+    bottom.set_ylabel("VOUT (V)")
+    bottom.set_xlabel("time (us)")
+    top.set_title("model, records bench, typ, VDDIO 0 to 3.3 V in 100 us with EN high, 300 uA, "
+                  "500 uA from 1 us after READY", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(image_folder / "model_vddio_ramp.png", dpi=90)
+    plt.close(figure)
 
 
 def plots(efficiency, steps, image_folder):
@@ -154,6 +197,7 @@ def main(argv=None):
         efficiency = efficiency_rows(options.runs / "model")
         steps = {corner: coarser(load_step(options.runs / "model", corner)) for corner in CORNERS}
         transistor = transistor_efficiency(options.runs / "transistor")
+        ramp = supply_ramp(options.runs / "model")
     except (RecordError, OSError, KeyError, ValueError) as error:
         print(f"plot_records.py: {error}", file=sys.stderr)
         return 1
@@ -164,6 +208,9 @@ def main(argv=None):
     for corner, rows in steps.items():
         write_csv(options.records / f"load_step_{corner}.csv", ["time_us", "iload_ua", "vout_min_v", "vout_max_v"],
                   [[f"{row[0] * BIN * 1e6:.3f}", f"{row[1]:.4g}", f"{row[2]:.5f}", f"{row[3]:.5f}"] for row in rows])
+
+    header = list(ramp[0].keys())
+    write_csv(options.records / "vddio_ramp_typ.csv", header, [[row[name] for name in header] for row in ramp])
 
     checks = []
     for corner in CORNERS:
@@ -185,7 +232,16 @@ def main(argv=None):
         state = "inside" if 1.10 <= low and high <= 1.30 else "OUTSIDE"
         print(f"load step at {corner}: VOUT {low:.4f} to {high:.4f} V from 2 us on, {state} the window")
 
+    ready = [row for row in ramp if row["ready"] == "1"]
+    if not ready:
+        print("plot_records.py: READY never rose in the pad-supply ramp record", file=sys.stderr)
+        return 1
+    print(f"pad supply ramp at typ: READY at {float(ready[0]['time_us']):.2f} us "
+          f"with VDDIO {float(ready[0]['vddio_v']):.3f} V, VOUT from 1 us later down to "
+          f"{min(float(row['vout_min_v']) for row in ready):.4f} V")
+
     plots(efficiency, steps, options.images)
+    ramp_plot(ramp, options.images)
     return 0
 
 

@@ -68,12 +68,12 @@ let index = vector(length(v(nbias_ref))) + 1
 let nbias_final = v(nbias_ref)[last]
 let ncas_final = v(ncas_ref)[last]
 
-* last sample outside 2 % of the reference, the whole window if still outside
+* last sample outside 1 % of the reference, the whole window if still outside
 let start = vector(4)
 let k = 0
 foreach case zero high
-  let start[k] = step*vecmax(index*(abs(v(nbias_$case) - nbias_final) gt 0.02*nbias_final))
-  let start[k + 1] = step*vecmax(index*(abs(v(ncas_$case) - ncas_final) gt 0.02*ncas_final))
+  let start[k] = step*vecmax(index*(abs(v(nbias_$case) - nbias_final) gt 0.01*nbias_final))
+  let start[k + 1] = step*vecmax(index*(abs(v(ncas_$case) - ncas_final) gt 0.01*ncas_final))
   let k = k + 2
 end
 

@@ -44,12 +44,19 @@ also rises when VOUT is above it. READY stays high until EN falls.
 | VREF | input | 0.8 V | reference |
 | IREF | input | 1 uA | bias current; the pin is opened while EN is low |
 | CLK | input | VDD | 40 MHz |
-| EN | input | VDD | enable, asynchronous; low until VDD is valid |
+| EN | input | VDD | enable, asynchronous; low until VDD and VDDIO are valid |
 | READY | output | VDD | VOUT has reached regulation after wake-up |
 
 EN must be held low while VDD ramps up and until VDD is within its range.
 The controller's flip-flops are cleared only by a low EN, so an EN that is
 already high when VDD arrives can leave READY high or skip the soft-start.
+EN must also stay low until VDDIO is within its range. With EN high during
+a slow pad-supply ramp, the stage starts once its drivers work and READY
+rises as soon as a 2:1 stage can lift VOUT past the check point, with VDDIO
+near 2.4 V: in the model's record of a 100 us ramp to 3.3 V at typ and
+300 uA, READY rises at 73.2 us with VDDIO at 2.42 V and VOUT at 1.123 V, and a
+500 uA step 1 us later takes VOUT down to 1.109 V (`make records`, section
+5.5 of the datasheet).
 IREF may stay on in shutdown: a switch at the pin opens its path while EN is
 low, and the shutdown current with IREF on is a row of its own.
 
