@@ -130,6 +130,67 @@ def test_stress_picks_the_larger_of_unequal_devices_in_either_order():
 
 
 # ---------------------------------------------------------------------------
+# Bottom plate and reverse conduction
+# ---------------------------------------------------------------------------
+
+def test_plate_minimum_and_its_time():
+    figures = measure.plate_low(measure.load(CASES / "plate_dump.dat"), "bot")
+    assert figures["bot_min"] == pytest.approx(-0.90, abs=1e-9)
+    assert figures["bot_min_at_us"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_reverse_drive_of_a_switch_held_open():
+    figures = measure.reverse_drive(measure.load(CASES / "plate_dump.dat"), "s2:bot,g2,vout", "phase", 0.6)
+    assert figures["s2_reverse_vgs_max"] == pytest.approx(1.10, abs=1e-9)
+    assert figures["s2_reverse_at_us"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_reverse_drive_without_a_command_counts_a_closing_switch():
+    figures = measure.reverse_drive(measure.load(CASES / "plate_dump.dat"), "s2:bot,g2,vout")
+    assert figures["s2_reverse_vgs_max"] == pytest.approx(1.15, abs=1e-9)
+    assert figures["s2_reverse_at_us"] == pytest.approx(3.5, abs=1e-9)
+
+
+def test_plate_and_reverse_pick_the_worst_in_either_order():
+    columns = measure.load(CASES / "plate_dump.dat")
+    backwards = {name: values[::-1] for name, values in columns.items() if name != "time"}
+    backwards["time"] = columns["time"]
+    assert measure.plate_low(backwards, "bot")["bot_min_at_us"] == pytest.approx(3.0, abs=1e-9)
+    figures = measure.reverse_drive(backwards, "s2:bot,g2,vout", "phase", 0.6)
+    assert figures["s2_reverse_vgs_max"] == pytest.approx(1.10, abs=1e-9)
+    assert figures["s2_reverse_at_us"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_reverse_drive_without_a_reversal_fails():
+    columns = measure.load(CASES / "plate_dump.dat")
+    with pytest.raises(measure.MeasureError, match="never held open"):
+        measure.reverse_drive(columns, "s2:g2,vout,bot", "phase", 0.6)
+
+
+@pytest.mark.parametrize("device, command, words", [("s2:bot,g2", None, "NAME:DRAIN,GATE,SOURCE"),
+                                                    (":bot,g2,vout", None, "NAME"),
+                                                    ("s2:bot,g9,vout", None, "no vector g9"),
+                                                    ("s2:bot,g2,vout", "run", "no vector run")])
+def test_reverse_drive_with_a_bad_input_fails(device, command, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.reverse_drive(measure.load(CASES / "plate_dump.dat"), device, command, 0.6)
+
+
+def test_stress_command_prints_plate_and_reverse_figures():
+    code, figures = run("stress", CASES / "plate_dump.dat", "--device", "s2:bot,g2,vout", "--plate", "bot",
+                        "--reverse", "s2:bot,g2,vout", "--held-open", "phase")
+    assert code == 0
+    assert figures["hv_vgd_max"] == pytest.approx(2.41, abs=1e-9)
+    assert figures["bot_min"] == pytest.approx(-0.90, abs=1e-9)
+    assert figures["s2_reverse_vgs_max"] == pytest.approx(1.10, abs=1e-9)
+
+
+def test_stress_command_fails_without_the_plate():
+    code, figures = run("stress", CASES / "regulation_window.dat", "--device", "s1:vout,phase,0", "--plate", "bot")
+    assert code != 0 and figures == {}
+
+
+# ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
 

@@ -197,6 +197,43 @@ def stress(columns, devices, rail=None):
     return worst
 
 
+def plate_low(columns, plate):
+    """Lowest value of a capacitor plate over the run, and when it falls."""
+    time = column(columns, "time")
+    values = column(columns, plate)
+    lowest = min(range(len(values)), key=values.__getitem__)
+    return {f"{plate}_min": values[lowest], f"{plate}_min_at_us": time[lowest] * 1e6}
+
+
+def reverse_drive(columns, device, held_open=None, level=0.6):
+    """Largest gate-to-drain voltage of an NMOS held open while its gate and drain lie below its source.
+
+    The gate alone then keeps the switch off, so any channel comes from the
+    drain pulled under the gate, and the switch conducts backwards. With the
+    gate above the source the switch is still closed, as in the driver's
+    delay after PHASE turns, and a drain microvolts under the source means
+    nothing. held_open names a logic vector that is high while the switch is
+    meant to be open, which leaves out the turn-on of a switch whose drain
+    starts below its source."""
+    name, _, nodes = device.partition(":")
+    names = nodes.split(",")
+    if not name or len(names) != 3:
+        raise MeasureError(f"{device}: a reverse device is NAME:DRAIN,GATE,SOURCE")
+    drain, gate, source = (column(columns, node) for node in names)
+    time = column(columns, "time")
+    if held_open:
+        opened = [value > level for value in column(columns, held_open)]
+    else:
+        opened = [True] * len(time)
+    worst = None
+    for moment, low, control, high, is_open in zip(time, drain, gate, source, opened):
+        if is_open and low < high and control < high and (worst is None or control - low > worst[0]):
+            worst = (control - low, moment)
+    if worst is None:
+        raise MeasureError(f"{name}: never held open with {names[0]} and {names[1]} below {names[2]}")
+    return {f"{name}_reverse_vgs_max": worst[0], f"{name}_reverse_at_us": worst[1] * 1e6}
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -211,6 +248,10 @@ def main(argv=None):
     parser.add_argument("--extra-watts", type=float, default=0.0, help="power drawn outside the simulated deck")
     parser.add_argument("--device", action="append", default=[], help="NAME:DRAIN,GATE,SOURCE for stress")
     parser.add_argument("--rail", help="supply vector whose maximum bounds the other devices, for stress")
+    parser.add_argument("--plate", action="append", default=[], help="vector whose minimum stress prints")
+    parser.add_argument("--reverse", action="append", default=[],
+                        help="NMOS as NAME:DRAIN,GATE,SOURCE whose backward gate drive stress prints")
+    parser.add_argument("--held-open", help="logic vector that is high while the --reverse switches are open")
     args = parser.parse_args(argv)
     try:
         columns = load(args.file)
@@ -228,6 +269,10 @@ def main(argv=None):
             if not args.device:
                 raise MeasureError("stress needs at least one --device")
             figures = stress(columns, args.device, args.rail)
+            for plate in args.plate:
+                figures.update(plate_low(columns, plate))
+            for device in args.reverse:
+                figures.update(reverse_drive(columns, device, args.held_open, args.level))
     except MeasureError as error:
         print(f"measure.py {args.what}: error: {error}", file=sys.stderr)
         return 1
