@@ -16,13 +16,16 @@ akane-pump late pad supply bench
 .ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
 .tran 0.1n 7u
 
-.save v(vout) v(ready) v(vdd)
+.save v(vout) v(ready) v(vdd) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 
 .control
 * With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
 * same figures within a millivolt in about two thirds of the time. Together
 * with a print step of 1 ns it stopped on time steps at some corners.
 set xtrtol=7
+set wr_singlescale
+set wr_vecnames
 run
 let half = mean(v(vdd)) / 2
 meas tran t_ready when v(ready)=half rise=1
@@ -31,6 +34,18 @@ meas tran vout_min_after min v(vout) from=$&t_ready to=7u
 meas tran vout_max_after max v(vout) from=$&t_ready to=7u
 let t_ready_us = (t_ready - 3.6e-6) * 1e6
 echo "ready_after_supply_us = $&t_ready_us"
+
+* plates and gates for the stress figures
+let vout = v(vout)
+let phase = v(xdut.phase)
+let vddio = v(vddio)
+let top = v(xdut.xstage.top)
+let bot = v(xdut.xstage.bot)
+let g1 = v(xdut.g1)
+let g2 = v(xdut.g2)
+let g3 = v(xdut.g3)
+let g4 = v(xdut.g4)
+wrdata late_supply.dat vout phase vddio top bot g1 g2 g3 g4
 rusage totalcputime
 .endc
 .end

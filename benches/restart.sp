@@ -14,18 +14,67 @@ akane-pump restart bench
 * transition left them; EN rises after 1 us.
 .param vddio=3.6 en_rise=1u vout0=1.265 top0=3.6 bot0=1.265
 .ic v(vout)={vout0} v(xdut.xstage.top)={top0} v(xdut.xstage.bot)={bot0}
-.tran 0.1n 3.5u
 
-.save v(vout)
+* The control block ends the run 0.2 us after the first PHASE transition
+* after EN, which holds that dump and the VOUT peak it brings, and not
+* before 3.5 us, which keeps the window of the charged-capacitor case. At no
+* load from 1.265 V the transition waits for the divider to drain VOUT to the
+* trip point, and comes at 13.8 us at fast, so the stop time is only a bound.
+.tran 0.1n 40u
+
+.save v(vout) v(en) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 
 .control
 * With event-driven nodes ngspice tightens trtol to 1. The usual 7 gives the
 * same figures within a millivolt in about two thirds of the time. Together
 * with a print step of 1 ns it stopped on time steps at some corners.
 set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+
+* wait for EN
+stop when v(en) > 0.6
 run
-meas tran vout_max max v(vout) from=0.9u to=3.5u
-meas tran vout_min min v(vout) from=0.9u to=3.5u
+let enabled = time[length(time) - 1]
+
+* then for the first transition, and 0.2 us more
+let level = v(xdut.phase)[length(time) - 1]
+delete all
+if level > 0.6
+  stop when v(xdut.phase) < 0.6
+else
+  stop when v(xdut.phase) > 0.6
+end
+resume
+let finish = time[length(time) - 1] + 0.2u
+if finish < 3.5u
+  let finish = 3.5u
+end
+delete all
+stop when time > $&finish
+resume
+
+* The transition time comes from a measure, so that a run which reaches the
+* stop time without one fails.
+meas tran t_first when v(xdut.phase)=0.6 cross=1 from=$&enabled
+meas tran vout_max max v(vout) from=0.9u
+meas tran vout_min min v(vout) from=0.9u
+meas tran vout_max_first max v(vout) from=$&t_first
+let t_first_us = t_first * 1e6
+echo "t_first_us = $&t_first_us"
+
+* plates and gates for the stress figures
+let vout = v(vout)
+let phase = v(xdut.phase)
+let vddio = v(vddio)
+let top = v(xdut.xstage.top)
+let bot = v(xdut.xstage.bot)
+let g1 = v(xdut.g1)
+let g2 = v(xdut.g2)
+let g3 = v(xdut.g3)
+let g4 = v(xdut.g4)
+wrdata restart.dat vout phase vddio top bot g1 g2 g3 g4
 rusage totalcputime
 .endc
 

@@ -15,7 +15,8 @@ akane-pump wake-up bench
 .ic v(vout)=0 v(xdut.xstage.top)=0 v(xdut.xstage.bot)=0
 .tran 0.1n 5u
 
-.save v(vout) v(ready) v(xdut.phase)
+.save v(vout) v(ready) v(xdut.phase) v(vddio) v(xdut.xstage.top) v(xdut.xstage.bot)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 
 .control
 set wr_singlescale
@@ -24,7 +25,14 @@ run
 let vout = v(vout)
 let ready = v(ready)
 let phase = v(xdut.phase)
-wrdata wakeup.dat vout ready phase
+let vddio = v(vddio)
+let top = v(xdut.xstage.top)
+let bot = v(xdut.xstage.bot)
+let g1 = v(xdut.g1)
+let g2 = v(xdut.g2)
+let g3 = v(xdut.g3)
+let g4 = v(xdut.g4)
+wrdata wakeup.dat vout ready phase vddio top bot g1 g2 g3 g4
 rusage totalcputime
 .endc
 .end
