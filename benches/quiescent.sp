@@ -10,9 +10,10 @@ akane-pump quiescent bench
 .include ../cells/akane_pump.spice
 .include fixture.inc
 
-* The average is taken between the last two transitions. The run ends just
-* after the second transition that comes 0.3 us or more after READY, so the
-* pair spans one whole trip period of about 12 us in regulation. (The first
+* The average is taken over one whole cycle, from the first PHASE edge 0.3 us
+* or more after READY to the next edge of the same direction. Only entries
+* into phase A draw from VDDIO, so the run ends just after the third edge
+* rather than the second, about two trip periods of 12 us later. (The first
 * trip of a wake-up raises RUN and closes phase A without a PHASE edge.)
 .param vddio=3.3 iload=0
 * The flying capacitor starts as phase A leaves it. With every switch open,
@@ -37,9 +38,9 @@ delete all
 stop when time > $&settled
 resume
 
-* then for the next two transitions
+* then for the next three transitions
 let edges = 0
-while edges < 2
+while edges < 3
   let level = v(xdut.phase)[length(time) - 1]
   delete all
   if level > 0.6

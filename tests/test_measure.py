@@ -65,10 +65,11 @@ def test_regulation_command_prints_figures():
 # Efficiency and supply currents
 # ---------------------------------------------------------------------------
 
-def test_efficiency_counts_both_rails_between_transitions():
+def test_efficiency_counts_both_rails_over_whole_cycles():
     figures = measure.efficiency(measure.load(CASES / "efficiency_steps.dat"), 0.6, 0.0, 0.0)
     assert figures["efficiency_pct"] == pytest.approx(100 * 600 / (750 + 12), rel=1e-9)
-    assert figures["transitions"] == 4
+    assert figures["cycles"] == 1
+    assert figures["window_us"] == pytest.approx(2.5 - 0.95, rel=1e-9)
 
 
 def test_efficiency_adds_outside_power():
@@ -76,15 +77,99 @@ def test_efficiency_adds_outside_power():
     assert figures["efficiency_pct"] == pytest.approx(100 * 600 / (750 + 12 + 12), rel=1e-9)
 
 
-def test_efficiency_with_too_few_transitions_fails():
-    with pytest.raises(measure.MeasureError, match="at least 3"):
+def test_efficiency_without_a_whole_cycle_fails():
+    with pytest.raises(measure.MeasureError, match="no whole cycle"):
         measure.efficiency(measure.load(CASES / "efficiency_steps.dat"), 0.6, 2.0e-6, 0.0)
 
 
-def test_quiescent_is_taken_between_the_last_two_trips():
-    figures = measure.between_trips(measure.load(CASES / "quiescent_trips.dat"), 0.6, 0.0)
-    assert figures["iq_analog_ua"] == pytest.approx(30.0, rel=1e-6)
-    assert figures["trip_period_us"] == pytest.approx(13.05 - 4.95, rel=1e-6)
+# ---------------------------------------------------------------------------
+# Whole-cycle windows
+# ---------------------------------------------------------------------------
+
+# Records of make_cycle_records.py: PHASE edges at 1 to 6 us, phase A high,
+# and 450 pC drawn from VDDIO after each entry into A, so 225 uA over whole
+# 2 us cycles. A record starting in A enters A at 2, 4 and 6 us, one starting
+# in B at 1, 3 and 5 us. Rows: record, start, window, cycles, whether the
+# first-to-last-edge window has an odd number of intervals.
+PULSE_MEAN = 450e-12 / 2e-6
+WINDOWS = [
+    ("cycles_from_a.dat", 0.0, (1e-6, 5e-6), 2, True),
+    ("cycles_from_a.dat", 1.5e-6, (2e-6, 6e-6), 2, False),
+    ("cycles_from_a.dat", 2.5e-6, (3e-6, 5e-6), 1, True),
+    ("cycles_from_a.dat", 3.5e-6, (4e-6, 6e-6), 1, False),
+    ("cycles_from_b.dat", 0.0, (1e-6, 5e-6), 2, True),
+    ("cycles_from_b.dat", 1.5e-6, (2e-6, 6e-6), 2, False),
+    ("cycles_from_b.dat", 2.5e-6, (3e-6, 5e-6), 1, True),
+    ("cycles_from_b.dat", 3.5e-6, (4e-6, 6e-6), 1, False),
+]
+
+
+@pytest.mark.parametrize("name, start, window, cycles, odd", WINDOWS)
+def test_window_is_bounded_by_edges_of_one_direction(name, start, window, cycles, odd):
+    begin, end, found = measure.cycle_window(measure.load(CASES / name), 0.6, start)
+    assert (begin, end) == pytest.approx(window, abs=1e-12)
+    assert found == cycles
+
+
+@pytest.mark.parametrize("name, start, window, cycles, odd", WINDOWS)
+def test_records_punish_a_half_cycle_window(name, start, window, cycles, odd):
+    columns = measure.load(CASES / name)
+    edges = measure.transitions_between(columns, 0.6, start)
+    assert len(edges) % 2 == (0 if odd else 1)
+    edge_to_edge = measure.mean(columns["time"], columns["ivddio"], edges[0], edges[-1])
+    if odd:
+        assert abs(edge_to_edge / PULSE_MEAN - 1) > 0.15
+    else:
+        assert edge_to_edge == pytest.approx(PULSE_MEAN, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, start, window, cycles, odd", WINDOWS)
+def test_efficiency_over_whole_cycles(name, start, window, cycles, odd):
+    figures = measure.efficiency(measure.load(CASES / name), 0.6, start, 0.0)
+    assert figures["p_in_uw"] == pytest.approx(3.0 * PULSE_MEAN * 1e6 + 12, rel=1e-9)
+    assert figures["p_out_uw"] == pytest.approx(600, rel=1e-9)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 600 / (675 + 12), rel=1e-9)
+    assert figures["cycles"] == cycles
+
+
+@pytest.mark.parametrize("name, start, window, cycles, odd", WINDOWS)
+def test_quiescent_over_whole_cycles(name, start, window, cycles, odd):
+    figures = measure.cycle_supply(measure.load(CASES / name), 0.6, start)
+    assert figures["ivddio_ua"] == pytest.approx(225, rel=1e-9)
+    assert figures["ivdd_ua"] == pytest.approx(10, rel=1e-9)
+    assert figures["iq_analog_ua"] == pytest.approx(235, rel=1e-9)
+    assert figures["trip_period_us"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["cycles"] == cycles
+
+
+def test_crossings_by_direction():
+    time, values = [0.0, 1.0, 2.0, 3.0], [0.0, 1.2, 0.0, 1.2]
+    assert measure.crossings(time, values, 0.6, 1) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, values, 0.6, -1) == pytest.approx([1.5])
+    assert measure.crossings(time, values, 0.6) == pytest.approx([0.5, 1.5, 2.5])
+
+
+@pytest.mark.parametrize("name, start", [("cycles_from_a.dat", 4.5e-6), ("cycles_from_b.dat", 4.5e-6),
+                                         ("cycles_from_b.dat", 6.2e-6), ("half_cycle.dat", 0.0)])
+def test_window_without_a_whole_cycle_fails(name, start):
+    columns = measure.load(CASES / name)
+    with pytest.raises(measure.MeasureError, match="no whole cycle"):
+        measure.efficiency(columns, 0.6, start, 0.0)
+    with pytest.raises(measure.MeasureError, match="no whole cycle"):
+        measure.cycle_supply(columns, 0.6, start)
+
+
+def test_quiescent_command_prints_one_cycle():
+    code, figures = run("quiescent", CASES / "cycles_from_b.dat", "--start", 2.5e-6)
+    assert code == 0
+    assert figures["iq_analog_ua"] == pytest.approx(235, rel=1e-6)
+    assert figures["cycles"] == 1
+
+
+def test_commands_fail_without_a_whole_cycle():
+    for what in ("efficiency", "quiescent"):
+        code, figures = run(what, CASES / "half_cycle.dat")
+        assert code != 0 and figures == {}
 
 
 def test_shutdown_average_from_start():

@@ -48,3 +48,14 @@ def test_trip_rate_and_activity():
     assert supply_bench.activity(rate) == round(1 / rate)
     assert supply_bench.activity(0) == 1000
     assert supply_bench.activity(2.0) == 1
+
+
+def test_quiescent_window_opens_after_ready():
+    columns = measure.load(CASES / "wakeup_ready.dat")
+    assert supply_bench.settled_after_ready(columns) == pytest.approx(2.35e-6 + 0.3e-6, rel=1e-9)
+
+
+def test_quiescent_window_needs_ready_to_rise():
+    columns = {"time": [0.0, 1e-6, 2e-6], "ready": [1.2, 0.0, 0.0]}
+    with pytest.raises(supply_bench.BenchError, match="never rose"):
+        supply_bench.settled_after_ready(columns)

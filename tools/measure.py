@@ -63,12 +63,14 @@ def column(columns, name):
 # Primitives
 # ---------------------------------------------------------------------------
 
-def crossings(time, values, level):
-    """Times at which values cross level, either way, linearly interpolated."""
+def crossings(time, values, level, direction=0):
+    """Times at which values cross level, linearly interpolated: rising only
+    for direction 1, falling only for -1, either way for 0."""
     found = []
     for index in range(1, len(time)):
         before, after = values[index - 1] - level, values[index] - level
-        if (before < 0 <= after) or (before >= 0 > after):
+        rising, falling = before < 0 <= after, before >= 0 > after
+        if (rising and direction >= 0) or (falling and direction <= 0):
             share = before / (before - after)
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
@@ -129,12 +131,29 @@ def transitions_between(columns, level, start):
     return found
 
 
+def cycle_window(columns, level, start):
+    """First PHASE edge after start, the last edge of the same direction, and
+    the whole cycles between them.
+
+    Only entries into phase A draw charge from VDDIO, so a window bounded by
+    edges of opposite directions counts half an entry too many or too few.
+    """
+    time = column(columns, "time")
+    phase = column(columns, "phase")
+    rising = [moment for moment in crossings(time, phase, level, 1) if moment >= start]
+    falling = [moment for moment in crossings(time, phase, level, -1) if moment >= start]
+    if not rising and not falling:
+        raise MeasureError(f"no PHASE edge after {start * 1e6:g} us, so no whole cycle")
+    same = rising if not falling or (rising and rising[0] < falling[0]) else falling
+    if len(same) < 2:
+        raise MeasureError(f"{len(rising) + len(falling)} PHASE edges after {start * 1e6:g} us "
+                           "hold no whole cycle (two edges of the same direction)")
+    return same[0], same[-1], len(same) - 1
+
+
 def efficiency(columns, level, start, extra_watts):
-    """Output over input power between the first and last transition after start."""
-    found = transitions_between(columns, level, start)
-    if len(found) < 3:
-        raise MeasureError(f"{len(found)} transitions after {start * 1e6:g} us; efficiency needs at least 3")
-    begin, end = found[0], found[-1]
+    """Output over input power over the whole cycles after start."""
+    begin, end, cycles = cycle_window(columns, level, start)
     time = column(columns, "time")
     output = mean(time, product(column(columns, "vout"), column(columns, "iload")), begin, end)
     supply = mean(time, product(column(columns, "vddio"), column(columns, "ivddio")), begin, end)
@@ -143,21 +162,19 @@ def efficiency(columns, level, start, extra_watts):
     if supply <= 0 or output <= 0:
         raise MeasureError(f"input {supply:g} W and output {output:g} W cannot make an efficiency")
     return {"efficiency_pct": 100 * output / supply, "p_out_uw": output * 1e6, "p_in_uw": supply * 1e6,
-            "transitions": len(found)}
+            "cycles": cycles, "window_us": (end - begin) * 1e6}
 
 
-def between_trips(columns, level, start):
-    """Supply current from both rails averaged between the last two transitions."""
-    found = transitions_between(columns, level, start)
-    if len(found) < 2:
-        raise MeasureError(f"{len(found)} transitions after {start * 1e6:g} us; the average needs two")
-    begin, end = found[-2], found[-1]
+def cycle_supply(columns, level, start):
+    """Supply current from both rails averaged over the whole cycles after
+    start, and the mean time between PHASE edges."""
+    begin, end, cycles = cycle_window(columns, level, start)
     time = column(columns, "time")
     total = [a + b for a, b in zip(column(columns, "ivddio"), column(columns, "ivdd"))]
     return {"iq_analog_ua": mean(time, total, begin, end) * 1e6,
             "ivddio_ua": mean(time, column(columns, "ivddio"), begin, end) * 1e6,
             "ivdd_ua": mean(time, column(columns, "ivdd"), begin, end) * 1e6,
-            "trip_period_us": (end - begin) * 1e6}
+            "trip_period_us": (end - begin) / (2 * cycles) * 1e6, "cycles": cycles}
 
 
 def average_supply(columns, start):
@@ -219,7 +236,7 @@ def main(argv=None):
         elif args.what == "efficiency":
             figures = efficiency(columns, args.level, args.start, args.extra_watts)
         elif args.what == "quiescent":
-            figures = between_trips(columns, args.level, args.start)
+            figures = cycle_supply(columns, args.level, args.start)
         elif args.what == "shutdown":
             figures = average_supply(columns, args.start)
         elif args.what == "wakeup":

@@ -22,8 +22,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 
 CLOCK_PERIOD = 25e-9
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAVES = ("power_stage", "gate_driver", "divider", "comparator_core")
+SETTLE       = 0.3e-6
+STDCELLS     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEAVES       = ("power_stage", "gate_driver", "divider", "comparator_core")
 
 
 class BenchError(Exception):
@@ -157,16 +158,25 @@ def efficiency(header, netlist, folder):
     analog = measure.efficiency(columns, 0.6, start, 0.0)
     figures = measure.efficiency(columns, 0.6, start, vdd * control)
     return {"efficiency_pct": figures["efficiency_pct"], "efficiency_analog_pct": analog["efficiency_pct"],
-            "p_out_uw": figures["p_out_uw"], "p_in_uw": figures["p_in_uw"], "i_ctrl_ua": control * 1e6}
+            "p_out_uw": figures["p_out_uw"], "p_in_uw": figures["p_in_uw"], "i_ctrl_ua": control * 1e6,
+            "cycles": figures["cycles"]}
+
+
+def settled_after_ready(columns):
+    """READY's first rise plus the 0.3 us that the quiescent deck waits."""
+    rising = measure.crossings(measure.column(columns, "time"), measure.column(columns, "ready"), 0.6, 1)
+    if not rising:
+        raise BenchError("READY never rose")
+    return rising[0] + SETTLE
 
 
 def quiescent(header, netlist, folder):
     columns = macro_run("quiescent", header, netlist, folder)
-    figures = measure.between_trips(columns, 0.6, 0.0)
+    figures = measure.cycle_supply(columns, 0.6, settled_after_ready(columns))
     control = controller_current(header, folder, activity(CLOCK_PERIOD / (figures["trip_period_us"] * 1e-6)), True)
     return {"iq_ua": figures["iq_analog_ua"] + control * 1e6, "iq_analog_ua": figures["iq_analog_ua"],
             "iq_ctrl_ua": control * 1e6, "ivddio_ua": figures["ivddio_ua"], "ivdd_ua": figures["ivdd_ua"],
-            "trip_period_us": figures["trip_period_us"]}
+            "trip_period_us": figures["trip_period_us"], "cycles": figures["cycles"]}
 
 
 def shutdown(header, netlist, folder):
