@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import measure  # noqa: E402
 import model_bench  # noqa: E402
 from supply_bench import BenchError  # noqa: E402
 
@@ -73,7 +74,29 @@ def test_supply_figures_known_powers():
     assert figures["p_in_uw"] == pytest.approx(5.4, rel=1e-6)
     assert figures["p_out_uw"] == pytest.approx(120.0, rel=1e-6)
     assert figures["efficiency_pct"] == pytest.approx(100 * 120 / 5.4, rel=1e-6)
-    assert figures["transitions"] == 4
+    assert figures["cycles"] == 1
+
+
+# PHASE starts low and rises at the first transition. Rows: transitions (us),
+# whole cycles after 5 us, mean VDDIO current (uA).
+ENTRIES = [
+    ((6, 7, 8, 9), 1, 2 / 2.0),
+    ((5.5, 6, 7, 8), 1, 2 / 1.5),
+    ((6, 7, 8, 9, 9.5), 2, 4 / 3.5),
+    ((2, 6, 7, 8, 9), 1, 2 / 2.0),
+]
+
+
+@pytest.mark.parametrize("transitions, cycles, current", ENTRIES)
+def test_supply_figures_count_each_entry_into_a_once(transitions, cycles, current):
+    # 2 pC from VDDIO 0.2 us into each phase A
+    edges = [moment * 1e-6 for moment in transitions]
+    columns = record(1e-6, edges, 10e-6)
+    charges = [edge + 0.2e-6 for edge in edges[::2]]
+    columns["q_vddio"] = [2e-12 * sum(1 for charge in charges if charge <= moment) for moment in columns["time"]]
+    figures = model_bench.supply_figures(columns, 5e-6, {"vddio": 3.0, "vdd": 1.2})
+    assert figures["cycles"] == cycles
+    assert figures["i_vddio_ua"] == pytest.approx(current, rel=1e-3)
 
 
 def test_supply_figures_average_between_transitions_only():
@@ -82,9 +105,9 @@ def test_supply_figures_average_between_transitions_only():
     assert figures["vout_mean"] == pytest.approx(1.3, abs=1e-3)
 
 
-def test_supply_figures_need_three_transitions():
+def test_supply_figures_need_a_whole_cycle():
     columns = record(1e-6, [6e-6, 7e-6], 10e-6)
-    with pytest.raises(BenchError):
+    with pytest.raises(measure.MeasureError, match="no whole cycle"):
         model_bench.supply_figures(columns, 5e-6, {"vddio": 3.0, "vdd": 1.2})
 
 

@@ -270,11 +270,8 @@ RECORD_LOADS = (0.0, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 300e-6, 400e-6, 500e-6
 
 
 def supply_figures(columns, start, supplies):
-    """Efficiency and supply currents between the first and last transition after start."""
-    found = measure.transitions_between(columns, 0.5, start)
-    if len(found) < 3:
-        raise BenchError(f"{len(found)} transitions after {start * 1e6:g} us; the average needs at least 3")
-    begin, end = found[0], found[-1]
+    """Efficiency and supply currents over the whole cycles after start."""
+    begin, end, cycles = measure.cycle_window(columns, 0.5, start)
     time_axis = measure.column(columns, "time")
     span = end - begin
     charge_vddio = (measure.interpolate(time_axis, measure.column(columns, "q_vddio"), end)
@@ -288,7 +285,7 @@ def supply_figures(columns, start, supplies):
             "efficiency_pct": 100 * output / supply if output > 0 else 0.0,
             "p_out_uw": output * 1e6, "p_in_uw": supply * 1e6,
             "i_vddio_ua": charge_vddio / span * 1e6, "i_vdd_ua": charge_vdd / span * 1e6,
-            "transitions": len(found)}
+            "cycles": cycles}
 
 
 def records(header, netlist, folder, pool):
