@@ -19,7 +19,9 @@ akane-pump quiescent bench
 * The flying capacitor starts as phase A leaves it. With every switch open,
 * only leakage holds its plates, and the operating point fails when cold.
 .ic v(vout)=1.2 v(xdut.xstage.top)={vddio} v(xdut.xstage.bot)=1.2
-.tran 0.1n 60u
+* The step is capped at 0.25 ns, not at the 0.1 ns print step. At typical
+* this moved the figure by 0.06 % in two thirds of the time.
+.tran 0.1n 60u 0 0.25n
 
 .save v(xdut.phase) v(ready) i(vvddio) i(vvdd)
 

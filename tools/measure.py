@@ -144,7 +144,7 @@ def cycle_window(columns, level, start):
     falling = [moment for moment in crossings(time, phase, level, -1) if moment >= start]
     if not rising and not falling:
         raise MeasureError(f"no PHASE edge after {start * 1e6:g} us, so no whole cycle")
-    same = rising if not falling or (rising and rising[0] < falling[0]) else falling
+    same = rising if min(rising + falling) in rising else falling
     if len(same) < 2:
         raise MeasureError(f"{len(rising) + len(falling)} PHASE edges after {start * 1e6:g} us "
                            "hold no whole cycle (two edges of the same direction)")
