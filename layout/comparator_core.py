@@ -1,5 +1,5 @@
 # ===========================================================================
-# comparator_core.py  layout of the comparator core from kit PCells
+# comparator_core.py  hand-placed layout of the comparator core
 # ===========================================================================
 
 import sys
@@ -21,160 +21,40 @@ VIA1     = (19, 0)
 VIA2     = (29, 0)
 METAL3   = (30, 0)
 NWELL    = (31, 0)
-BURIED   = (32, 0)
 VIA3     = (49, 0)
 METAL4   = (50, 0)
-LABEL4   = (50, 25)
+TEXT     = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 CUT      = 0.19   # via size
-PAD      = 0.29   # via with its 0.05 endcap all round
+PAD      = 0.29   # via with its 0.05 endcap
 WIRE     = 0.20   # Metal2 to Metal4
-PITCH    = 0.50   # track pitch in a channel
-GAP      = 1.00   # between device actives in a row
-MARGIN   = 0.60   # between a row and its channel
-SPINE    = 0.60   # pitch of the Metal4 columns
-
-PORTS = ["VDD", "VSS", "GCLK", "EN", "VREF", "FB", "IREF", "DEC", "CLKD"]
-
-# ---------------------------------------------------------------------------
-# Devices by row, bottom up
-# ---------------------------------------------------------------------------
-
-# name, PCell, w, l, ng, then drain, gate and source (a resistor: its two ends; a tap: its net)
-ROWS = [
-    # tail units and their reference, with dummies at both ends
-    [("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("dummy",     "nmos",   1.0,  2.0,  1, "VSS",    "VSS",    "VSS"),
-     ("pre.m6a",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("pre.m6b",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("pre.m6c",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("pre.m6d",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("bias.m2",   "nmos",   1.0,  2.0,  1, "refc",   "nbias",  "VSS"),
-     ("pre.m6e",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("pre.m6f",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("pre.m6g",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("pre.m6h",   "nmos",   1.0,  2.0,  1, "ptailc", "nbias",  "VSS"),
-     ("dummy",     "nmos",   1.0,  2.0,  1, "VSS",    "VSS",    "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("pre.m5",    "nmos",   8.0,  1.0,  4, "ptail",  "ncas",   "ptailc"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS")],
-
-    # input pair ABBA with dummies, then the bias stack
-    [("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("dummy",     "nmos",   2.5,  1.0,  1, "VSS",    "VSS",    "VSS"),
-     ("pre.m1a",   "nmos",   2.5,  1.0,  1, "outref", "VREF",   "ptail"),
-     ("pre.m2a",   "nmos",   2.5,  1.0,  1, "out",    "FB",     "ptail"),
-     ("pre.m2b",   "nmos",   2.5,  1.0,  1, "out",    "FB",     "ptail"),
-     ("pre.m1b",   "nmos",   2.5,  1.0,  1, "outref", "VREF",   "ptail"),
-     ("dummy",     "nmos",   2.5,  1.0,  1, "VSS",    "VSS",    "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("bias.mi1",  "nmos",   0.3,  0.13, 1, "enb",    "EN",     "VSS"),
-     ("bias.ms",   "nmos",   2.0,  0.13, 1, "IREF",   "EN",     "iin"),
-     ("bias.m1",   "nmos",   1.0,  1.0,  1, "iin",    "ncas",   "refc"),
-     ("bias.c1",   "nmos",   2.0,  2.0,  1, "VSS",    "nbias",  "VSS"),
-     ("bias.m3",   "nmos",   1.0,  2.0,  1, "pgate",  "nbias",  "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("bias.m6",   "nmos",   0.5,  4.0,  1, "ncas",   "ncas",   "VSS"),
-     ("bias.c2",   "nmos",   2.0,  2.0,  1, "VSS",    "ncas",   "VSS"),
-     ("bias.m7",   "nmos",   0.3,  0.13, 1, "nbias",  "enb",    "VSS"),
-     ("bias.m8",   "nmos",   0.3,  0.13, 1, "ncas",   "enb",    "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("bias.r1",   "rhigh",  0.5,  17.0, 0, "iin",    "nbias"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS")],
-
-    # mirror load ABBA with dummies, then the bias PMOS
-    [("ntap",      "ntap1",  0,    0,    0, "VDD"),
-     ("dummy",     "pmos",   2.5,  0.5,  1, "VDD",    "VDD",    "VDD"),
-     ("pre.m3a",   "pmos",   2.5,  0.5,  1, "outref", "outref", "VDD"),
-     ("pre.m4a",   "pmos",   2.5,  0.5,  1, "out",    "outref", "VDD"),
-     ("pre.m4b",   "pmos",   2.5,  0.5,  1, "out",    "outref", "VDD"),
-     ("pre.m3b",   "pmos",   2.5,  0.5,  1, "outref", "outref", "VDD"),
-     ("dummy",     "pmos",   2.5,  0.5,  1, "VDD",    "VDD",    "VDD"),
-     ("ntap",      "ntap1",  0,    0,    0, "VDD"),
-     ("bias.mi2",  "pmos",   0.3,  0.13, 1, "enb",    "EN",     "VDD"),
-     ("bias.m4",   "pmos",   1.0,  1.0,  1, "pgate",  "pgate",  "VDD"),
-     ("bias.m5",   "pmos",   1.0,  1.0,  1, "ncas",   "pgate",  "VDD"),
-     ("bias.m9",   "pmos",   0.3,  0.13, 1, "pgate",  "EN",     "VDD"),
-     ("ntap",      "ntap1",  0,    0,    0, "VDD")],
-
-    # latch, replica, margin delay and buffer NMOS
-    [("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("latch.m0",  "nmos",   2.0,  0.13, 2, "ltail",  "GCLK",   "VSS"),
-     ("latch.m1",  "nmos",   0.4,  0.4,  1, "dp",     "out",    "ltail"),
-     ("latch.m2",  "nmos",   0.4,  0.4,  1, "dn",     "outref", "ltail"),
-     ("latch.m3",  "nmos",   0.5,  0.13, 1, "outm",   "outp",   "dp"),
-     ("latch.m4",  "nmos",   0.5,  0.13, 1, "outp",   "outm",   "dn"),
-     ("latch.b2",  "nmos",   0.3,  0.13, 1, "outmb",  "outm",   "VSS"),
-     ("latch.b4",  "nmos",   0.3,  0.13, 1, "outpb",  "outp",   "VSS"),
-     ("latch.m13", "nmos",   0.3,  0.13, 1, "DEC",    "outpb",  "VSS"),
-     ("latch.m14", "nmos",   0.3,  0.13, 1, "DEC",    "decb",   "VSS"),
-     ("latch.m17", "nmos",   0.3,  0.13, 1, "decb",   "outmb",  "VSS"),
-     ("latch.m18", "nmos",   0.3,  0.13, 1, "decb",   "DEC",    "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("r0",        "nmos",   2.0,  0.13, 2, "rtail",  "GCLK",   "VSS"),
-     ("r1",        "nmos",   0.8,  0.4,  1, "rdp",    "ncas",   "rtail"),
-     ("r2",        "nmos",   0.4,  0.4,  1, "rdn",    "ncas",   "rtail"),
-     ("r3",        "nmos",   0.5,  0.13, 1, "routm",  "routp",  "rdp"),
-     ("r4",        "nmos",   0.5,  0.13, 1, "routp",  "routm",  "rdn"),
-     ("d3",        "nmos",   0.5,  0.13, 1, "done",   "routm",  "d0"),
-     ("d4",        "nmos",   0.5,  0.13, 1, "d0",     "routp",  "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS"),
-     ("s2",        "nmos",   0.3,  0.13, 1, "slow",   "done",   "sfoot"),
-     ("s3a",       "nmos",   1.0,  2.0,  1, "sfoot",  "nbias",  "VSS"),
-     ("s3b",       "nmos",   1.0,  2.0,  1, "sfoot",  "nbias",  "VSS"),
-     ("s4",        "nmos",   0.6,  0.6,  1, "VSS",    "slow",   "VSS"),
-     ("s6",        "nmos",   0.15, 0.5,  1, "slowb",  "slow",   "VSS"),
-     ("o2",        "nmos",   0.3,  0.13, 1, "clkdb",  "slowb",  "VSS"),
-     ("o4",        "nmos",   0.3,  0.13, 1, "CLKD",   "clkdb",  "VSS"),
-     ("ptap",      "ptap1",  0,    0,    0, "VSS")],
-
-    # latch, replica, margin delay and buffer PMOS
-    [("ntap",      "ntap1",  0,    0,    0, "VDD"),
-     ("latch.m7",  "pmos",   0.3,  0.13, 1, "outm",   "GCLK",   "VDD"),
-     ("latch.m9",  "pmos",   0.3,  0.13, 1, "dp",     "GCLK",   "VDD"),
-     ("latch.m5",  "pmos",   0.5,  0.13, 1, "outm",   "outp",   "VDD"),
-     ("latch.m6",  "pmos",   0.5,  0.13, 1, "outp",   "outm",   "VDD"),
-     ("latch.m10", "pmos",   0.3,  0.13, 1, "dn",     "GCLK",   "VDD"),
-     ("latch.m8",  "pmos",   0.3,  0.13, 1, "outp",   "GCLK",   "VDD"),
-     ("latch.b1",  "pmos",   0.3,  0.13, 1, "outmb",  "outm",   "VDD"),
-     ("latch.b3",  "pmos",   0.3,  0.13, 1, "outpb",  "outp",   "VDD"),
-     ("latch.m11", "pmos",   1.0,  0.13, 1, "s1",     "outpb",  "VDD"),
-     ("latch.m12", "pmos",   1.0,  0.13, 1, "DEC",    "decb",   "s1"),
-     ("latch.m15", "pmos",   1.0,  0.13, 1, "s2",     "outmb",  "VDD"),
-     ("latch.m16", "pmos",   1.0,  0.13, 1, "decb",   "DEC",    "s2"),
-     ("ntap",      "ntap1",  0,    0,    0, "VDD"),
-     ("r5",        "pmos",   0.5,  0.13, 1, "routm",  "routp",  "VDD"),
-     ("r6",        "pmos",   0.5,  0.13, 1, "routp",  "routm",  "VDD"),
-     ("r7",        "pmos",   0.3,  0.13, 1, "routm",  "GCLK",   "VDD"),
-     ("r8",        "pmos",   0.3,  0.13, 1, "routp",  "GCLK",   "VDD"),
-     ("r9",        "pmos",   0.3,  0.13, 1, "rdp",    "GCLK",   "VDD"),
-     ("r10",       "pmos",   0.3,  0.13, 1, "rdn",    "GCLK",   "VDD"),
-     ("d1",        "pmos",   0.5,  0.13, 1, "done",   "routm",  "VDD"),
-     ("d2",        "pmos",   0.5,  0.13, 1, "done",   "routp",  "VDD"),
-     ("ntap",      "ntap1",  0,    0,    0, "VDD"),
-     ("s1",        "pmos",   0.3,  0.13, 1, "slow",   "done",   "VDD"),
-     ("s5",        "pmos",   0.3,  0.5,  1, "slowb",  "slow",   "VDD"),
-     ("o1",        "pmos",   0.6,  0.13, 1, "clkdb",  "slowb",  "VDD"),
-     ("o3",        "pmos",   0.6,  0.13, 1, "CLKD",   "clkdb",  "VDD"),
-     ("ntap",      "ntap1",  0,    0,    0, "VDD")],
-]
+BAR      = 0.30   # poly bar holding a gate contact
+GATE_Y   = 0.51   # gate contact beyond the active, past the other fingers' ends
+RAIL     = 0.55   # tap rail height, its buried layer at least 1 um
+RAIL_GAP = 0.87   # active to rail, room for a bottom gate bar and its contact
+SIDE     = 0.40   # active edge to a side gate contact
 
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
 
-class Block:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
+class Layout:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("comparator_core")
         self.variants = {}
 
     def box(self, layer, left, bottom, right, top):
         shape = pya.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+        self.top.shapes(self.layout.layer(*layer)).insert(shape)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, net, x, y):
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(pya.DText(net, x, y))
 
     def pcell(self, name, parameters):
         # Each variant is made once, so the kit's code runs one PCell at a time.
@@ -183,249 +63,526 @@ class Block:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", parameters)
         return self.variants[key]
 
-    def place(self, cell, x, y, rotation=0):
-        transform = pya.DCplxTrans(1, rotation, False, x, y)
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), transform))
-        return transform
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def via1(self, x, y):
+        self.box(METAL1, x - PAD / 2, y - 0.18, x + PAD / 2, y + 0.18)
+        self.square(VIA1, x, y, CUT)
+        self.square(METAL2, x, y, PAD)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, CUT)
+        self.square(METAL2, x, y, PAD)
+        self.square(METAL3, x, y, PAD)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, CUT)
+        self.square(METAL3, x, y, PAD)
+        self.square(METAL4, x, y, PAD)
+
+    def wire(self, layer, x1, y1, x2, y2):
+        # ends run past the end points by half a pad, so a via there has its endcap
+        half = WIRE / 2
+        if abs(y1 - y2) < 1e-6:
+            self.box(layer, min(x1, x2) - PAD / 2, y1 - half, max(x1, x2) + PAD / 2, y1 + half)
+        else:
+            self.box(layer, x1 - half, min(y1, y2) - PAD / 2, x1 + half, max(y1, y2) + PAD / 2)
+
+    def contact(self, x, y, poly_width=BAR):
+        self.box(POLY, x - poly_width / 2, y - BAR / 2, x + poly_width / 2, y + BAR / 2)
+        self.square(CONTACT, x, y, 0.16)
+        self.box(METAL1, x - 0.15, y - 0.18, x + 0.15, y + 0.18)
 
 
-def shapes_of(cell, layer):
+def shapes(cell, layer):
     region = pya.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))
-    return [box.to_dtype(cell.layout().dbu) for box in (polygon.bbox() for polygon in region.merged().each())]
+    return [polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.merged().each()]
 
 
 def size_text(value):
     return f"{value:.4g}u"
 
 
+class Pin:
+    def __init__(self, net, x, y, layer=METAL2):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
 # ---------------------------------------------------------------------------
-# Devices
+# Device rows
 # ---------------------------------------------------------------------------
 
-class Placed:
-    """A device in its row: its extent and the terminals that reach the channel above."""
+class Row:
+    """Devices on one rail, with their pins facing a channel.
 
-    def __init__(self, name, extent, terminals, pmos=False, tap=None):
-        self.name, self.extent, self.terminals, self.pmos, self.tap = name, extent, terminals, pmos, tap
+    facing is +1 for a channel above the row and -1 for one below. Local y
+    runs from the rail side towards the channel.
+    """
+
+    def __init__(self, draw, y, facing, kind):
+        self.draw, self.y0, self.facing, self.kind = draw, y, facing, kind
+        self.supply = "VSS" if kind == "n" else "VDD"
+        self.pins = {}
+        self.extent = None
+        self.reach = 0.0
+
+    def gy(self, local):
+        return self.y0 + self.facing * local
+
+    def box(self, layer, left, bottom, right, top):
+        self.draw.box(layer, left, self.gy(bottom), right, self.gy(top))
+
+    def pin(self, net, x, local_y):
+        draw, y = self.draw, self.gy(local_y)
+        draw.via1(x, y)
+        layer = METAL2 if self.facing > 0 else METAL4
+        if layer == METAL4:
+            # A row facing down drops on Metal4, clear of the Metal2 drops from below.
+            riser(draw, x, y)
+        self.pins.setdefault(net, []).append(Pin(net, x, y, layer))
+
+    def cell(self, w, l, ng):
+        return self.draw.pcell("nmos" if self.kind == "n" else "pmos",
+                               {"w": size_text(w), "l": size_text(l), "ng": str(ng)})
+
+    def width(self, w, l, ng):
+        return shapes(self.cell(w, l, ng), ACTIVE)[0].width()
+
+    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None):
+        """A PCell with its active's left edge at x; strips and gates listed left to right,
+        or right to left with flip, which also puts the first gate's contact on the right."""
+        draw = self.draw
+        cell = self.cell(w, l, ng)
+        active = shapes(cell, ACTIVE)[0]
+        width, height = active.width(), active.height()
+        poly = sorted(shapes(cell, POLY), key=lambda box: box.left)
+        reach = poly[0].top - height
+        bottom = self.y0 if self.facing > 0 else self.y0 - height
+        draw.place(cell, x, bottom)
+        if flip:
+            strips, gates = list(reversed(strips)), list(reversed(gates))
+
+        strip_x = sorted(x + box.center().x for box in shapes(cell, METAL1))
+        finger = [(x + box.left, x + box.right) for box in poly]
+        middle = height / 2 if pin_y is None else pin_y
+
+        # source and drain strips
+        for net, sx in zip(strips, strip_x):
+            if net == self.supply:
+                self.box(METAL1, sx - 0.08, -RAIL_GAP, sx + 0.08, 0.05)
+            elif net is not None:
+                self.pin(net, sx, middle)
+            else:
+                # an inner strip joined by the diffusion alone, widened to the Metal1 area rule
+                self.box(METAL1, sx - 0.13, middle - 0.18, sx + 0.13, middle + 0.18)
+
+        # gates: the first net on a bar beyond the active, the second on a bar at the rail side
+        nets = []
+        for net in gates:
+            if net != self.supply and net not in nets:
+                nets.append(net)
+        for index, net in enumerate(nets):
+            chosen = [finger[k] for k, gate in enumerate(gates) if gate == net]
+            far = index == 0
+            left_side = far != flip
+            contact_x = x - SIDE if left_side else x + width + SIDE
+            if contact_at and net in contact_at:
+                contact_x = x + contact_at[net]
+            level = height + GATE_Y if far else -GATE_Y
+            span_left = min(contact_x - BAR / 2, chosen[0][0])
+            span_right = max(contact_x + BAR / 2, chosen[-1][1])
+            self.box(POLY, span_left, level - BAR / 2, span_right, level + BAR / 2)
+            for left, right in chosen:
+                if far:
+                    self.box(POLY, left, height + reach - 0.01, right, level)
+                else:
+                    self.box(POLY, left, -reach + 0.01, right, level)
+            draw.contact(contact_x, self.gy(level))
+            self.pin(net, contact_x, level)
+
+        # dummies: gate straight to the rail
+        for k, gate in enumerate(gates):
+            if gate == self.supply:
+                left, right = finger[k]
+                centre = (left + right) / 2
+                self.box(POLY, left, -reach + 0.01, right, -GATE_Y)
+                draw.contact(centre, self.gy(-GATE_Y), max(BAR, right - left))
+                self.box(METAL1, centre - 0.15, -RAIL_GAP, centre + 0.15, -GATE_Y)
+
+        box = pya.DBox(x, 0, x + width, height)
+        self.extent = box if self.extent is None else self.extent + box
+        self.reach = max(self.reach, height + GATE_Y + PAD / 2)
+        return strip_x
+
+    def rail(self, left, right, taps=()):
+        """Tap rail under the whole row; P rows get their well."""
+        draw = self.draw
+        bottom, top = -RAIL_GAP - RAIL, -RAIL_GAP
+        self.box(METAL1, left, bottom, right, top)
+        tap = draw.pcell("ptap1" if self.kind == "n" else "ntap1",
+                         {"w": size_text(right - left - 0.2), "l": size_text(RAIL)})
+        draw.place(tap, left + 0.1, min(self.gy(bottom), self.gy(top)))
+        if self.kind == "p":
+            well_top = self.extent.top + 0.31
+            self.box(NWELL, left - 0.15, bottom - 0.24, right + 0.15, well_top)
+        return self.gy((bottom + top) / 2)
 
 
-def place_mos(block, entry, x, base):
-    name, kind, width, length, fingers, drain, gate, source = entry
-    cell = block.pcell(kind, {"w": size_text(width), "l": size_text(length), "ng": str(fingers)})
-    active = shapes_of(cell, ACTIVE)
-    left, bottom = min(box.left for box in active), min(box.bottom for box in active)
-    offset_x, offset_y = x - left, base - bottom
-    block.place(cell, offset_x, offset_y)
-
-    active_top = max(box.top for box in active) + offset_y
-    right = max(box.right for box in active) + offset_x
-    strips = sorted({round((box.left + box.right) / 2, 3) for box in shapes_of(cell, METAL1)})
-    fingers_x = [(box.left + offset_x, box.right + offset_x) for box in shapes_of(cell, POLY)]
-    poly_top = max(box.top for box in shapes_of(cell, POLY)) + offset_y
-    middle = (base + active_top) / 2
-
-    # source and drain strips, alternating from the left
-    terminals = []
-    for index, strip in enumerate(strips):
-        strip_x = strip + offset_x
-        block.box(METAL1, strip_x - 0.13, middle - 0.21, strip_x + 0.13, middle + 0.21)
-        block.square(VIA1, strip_x, middle, CUT)
-        terminals.append((source if index % 2 == 0 else drain, strip_x, middle))
-
-    # gate fingers joined above the active, contact to the left
-    bar_bottom = max(active_top + 0.18, poly_top)
-    bar_top = bar_bottom + 0.30
-    gate_x = x - 0.40
-    for finger_left, finger_right in fingers_x:
-        block.box(POLY, finger_left, poly_top - 0.01, finger_right, bar_top)
-    block.box(POLY, gate_x - 0.15, bar_bottom, max(right for _, right in fingers_x), bar_top)
-    contact_y = (bar_bottom + bar_top) / 2
-    block.square(CONTACT, gate_x, contact_y, 0.16)
-    pad_top = bar_bottom + 0.60
-    block.box(METAL1, gate_x - PAD / 2, bar_bottom, gate_x + PAD / 2, pad_top)
-    block.square(VIA1, gate_x, pad_top - PAD / 2, CUT)
-    terminals.append((gate, gate_x, pad_top - PAD / 2))
-
-    extent = pya.DBox(gate_x - 0.15, base, right, pad_top)
-    return Placed(name, extent, terminals, pmos=kind == "pmos")
+def riser(draw, x, y):
+    """Via2 and Via3 over a Via1, with pads long enough for the area rules."""
+    draw.box(METAL2, x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
+    draw.square(VIA2, x, y, CUT)
+    draw.box(METAL3, x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
+    draw.via3(x, y)
 
 
-def place_resistor(block, entry, x, base):
-    name, kind, width, length, _, first, second = entry
-    cell = block.pcell(kind, {"w": size_text(width), "l": size_text(length), "b": "0"})
-    outline = cell.dbbox()
-
-    # Turned to lie along the row: the PCell's length runs up.
-    transform = pya.DCplxTrans(1, 270, False, 0, 0)
-    turned = outline.transformed(transform)
-    transform = pya.DCplxTrans(x - turned.left, base - turned.bottom) * transform
-    block.cell.insert(pya.DCellInstArray(cell.cell_index(), transform))
-    pads = sorted((box.transformed(transform) for box in shapes_of(cell, METAL1)), key=lambda box: box.left)
-    terminals = []
-    for net, pad in zip((first, second), pads):
-        centre = pad.center()
-        block.square(VIA1, centre.x, centre.y, CUT)
-        terminals.append((net, centre.x, centre.y))
-    return Placed(name, outline.transformed(transform), terminals)
+def track(draw, y, pins, ends=()):
+    """Metal3 track at y, with a Metal2 drop from each pin."""
+    xs = list(ends)
+    for pin in pins:
+        draw.wire(pin.layer, pin.x, pin.y, pin.x, y)
+        draw.square(VIA2 if pin.layer == METAL2 else VIA3, pin.x, y, CUT)
+        xs.append(pin.x)
+    draw.wire(METAL3, min(xs), y, max(xs), y)
 
 
-def place_tap(block, entry, x, base):
-    name, kind, _, _, _, net = entry
-    parameters = {"w": "1u", "l": "1u"} if kind == "ntap1" else {}
-    cell = block.pcell(kind, parameters)
-    active = shapes_of(cell, ACTIVE)[0]
-    block.place(cell, x - active.left, base - active.bottom)
-    centre = active.moved(x - active.left, base - active.bottom).center()
-    block.square(VIA1, centre.x, centre.y, CUT)
-    extent = active.moved(x - active.left, base - active.bottom)
-    return Placed(name, extent, [(net, centre.x, centre.y)], tap=kind)
+def column(draw, x, levels, layer=METAL4):
+    """Metal4 riser joining tracks at the given heights."""
+    for y in levels:
+        draw.square(VIA3, x, y, CUT)
+    draw.wire(layer, x, min(levels), x, max(levels))
 
 
-def place_row(block, entries, base):
-    placed, x = [], 0.0
-    for entry in entries:
-        kind = entry[1]
-        if kind in ("nmos", "pmos"):
-            x += 0.55  # room for the gate contact on the left
-            one = place_mos(block, entry, x, base)
-        elif kind == "rhigh":
-            x += 0.40
-            one = place_resistor(block, entry, x, base)
+def stack(draw, x, y):
+    """Vias from Metal1 up to the given metal."""
+    draw.via1(x, y)
+    riser(draw, x, y)
+
+
+# ---------------------------------------------------------------------------
+# Latch band: StrongARM and replica mirrored about AXIS, margin delay
+# ---------------------------------------------------------------------------
+
+AXIS     = 20.0
+LATCH_Y  = 35.5   # NMOS row of the latch band
+LATCH_P  = 10.2   # PMOS row, above the channel
+
+# distance from the axis, w, l, ng, strips and gates listed outward from the axis
+CORE_N = [
+    (0.80, "m3", 0.5, 0.13, 1, ["outm", "dp"],           ["outp"]),
+    (2.36, "m1", 0.4, 0.40, 1, ["dp", "tail"],           ["inp"]),
+    (4.19, "m0", 2.0, 0.13, 2, ["VSS", "tail", "VSS"],   ["clk", "clk"]),
+    (6.26, "m2", 0.4, 0.40, 1, ["tail", "dn"],           ["inn"]),
+    (8.09, "m4", 0.5, 0.13, 1, ["dn", "outp"],           ["outm"]),
+]
+CORE_P = [
+    (0.80, "m9", 0.6, 0.13, 2, ["dp", "VDD", "outm"],    ["clk", "clk"]),
+    (2.87, "m5", 1.0, 0.13, 2, ["outm", "VDD", "outp"],  ["outp", "outm"]),
+    (5.49, "m8", 0.6, 0.13, 2, ["outp", "VDD", "dn"],    ["clk", "clk"]),
+]
+
+# The replica's right input device is half width, so it always resolves the same way.
+LATCH_NETS   = {"tail": "ltail", "dp": "dp", "dn": "dn", "outm": "outm", "outp": "outp",
+                "inp": "out", "inn": "outref", "clk": "GCLK"}
+REPLICA_NETS = {"tail": "rtail", "dp": "rdp", "dn": "rdn", "outm": "routm", "outp": "routp",
+                "inp": "ncas", "inn": "ncas", "clk": "GCLK"}
+REPLICA_W    = {"m1": 0.8}
+
+# latch buffers and set-reset hold, outward of the latch
+LATCH_N = [
+    (9.65,  0.6, 0.13, 2, ["outmb", "VSS", "outpb"],     ["outm", "outp"]),
+    (12.27, 0.6, 0.13, 2, ["VSS", "DEC", "VSS"],         ["outpb", "decb"]),
+    (14.89, 0.6, 0.13, 2, ["VSS", "decb", "VSS"],        ["outmb", "DEC"]),
+]
+LATCH_PX = [
+    (7.56,  0.6, 0.13, 2, ["outmb", "VDD", "outpb"],     ["outm", "outp"]),
+    (10.18, 2.0, 0.13, 2, ["DEC", None, "VDD"],          ["decb", "outpb"]),
+    (12.80, 2.0, 0.13, 2, ["VDD", None, "decb"],         ["outmb", "DEC"]),
+]
+
+# done gate, margin delay and output buffer, outward of the replica
+REPLICA_N = [
+    (9.65,  1.0,  0.13, 2, ["done", None, "VSS"],        ["routm", "routp"]),
+    (12.27, 0.3,  0.13, 1, ["slow", "sfoot"],            ["done"]),
+    (13.83, 0.6,  0.60, 1, ["VSS", "VSS"],               ["slow"]),
+    (15.86, 0.15, 0.50, 1, ["slowb", "VSS"],             ["slow"]),
+    (17.85, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],     ["slowb", "clkdb"]),
+    (20.47, 2.0,  2.00, 2, ["VSS", "sfoot", "VSS"],      ["nbias", "nbias"]),
+]
+REPLICA_PX = [
+    (7.56,  1.0, 0.13, 2, ["done", "VDD", "done"],       ["routm", "routp"]),
+    (10.18, 0.3, 0.13, 1, ["slow", "VDD"],               ["done"]),
+    (11.74, 0.3, 0.50, 1, ["slowb", "VDD"],              ["slow"]),
+    (13.67, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],      ["slowb", "clkdb"]),
+]
+
+# channel tracks above the NMOS row; the two halves share a height where they stay apart
+LATCH_TRACKS = {
+    "ltail": 2.0, "rtail": 2.0,
+    "dp":    2.5, "rdp":   2.5,
+    "dn":    3.0, "rdn":   3.0,
+    "outm":  3.5, "routm": 3.5,
+    "outp":  4.0, "routp": 4.0,
+    "GCLK":  4.5,
+    "out":   5.0, "ncas":  5.0,
+    "outref": 5.5, "done": 5.5,
+    "outmb": 6.0, "slow":  6.0,
+    "outpb": 6.5, "sfoot": 6.5,
+    "DEC":   7.0, "slowb": 7.0,
+    "decb":  7.5, "clkdb": 7.5,
+    "CLKD":  8.0, "nbias": 8.0,
+}
+
+
+def place_mirrored(row, spec, side):
+    d, w, l, ng, strips, gates = spec
+    if side > 0:
+        return row.add(AXIS + d, w, l, ng, strips, gates)
+    return row.add(AXIS - d - row.width(w, l, ng), w, l, ng, strips, gates, flip=True)
+
+
+def latch_band(draw):
+    nrow = Row(draw, LATCH_Y, 1, "n")
+    prow = Row(draw, LATCH_Y + LATCH_P, -1, "p")
+
+    # StrongARM cores
+    for side, nets in ((-1, LATCH_NETS), (1, REPLICA_NETS)):
+        for rows, core in ((nrow, CORE_N), (prow, CORE_P)):
+            for d, name, w, l, ng, strips, gates in core:
+                if side > 0:
+                    w = REPLICA_W.get(name, w)
+                named = [nets.get(net, net) for net in strips]
+                place_mirrored(rows, (d, w, l, ng, named, [nets[net] for net in gates]), side)
+
+    for spec in LATCH_N:
+        place_mirrored(nrow, spec, -1)
+    for spec in LATCH_PX:
+        place_mirrored(prow, spec, -1)
+    for spec in REPLICA_N:
+        place_mirrored(nrow, spec, 1)
+    for spec in REPLICA_PX:
+        place_mirrored(prow, spec, 1)
+
+    left, right = AXIS - 18.5, AXIS + 26.5
+    vss = nrow.rail(left, right)
+    vdd = prow.rail(left, right)
+    return nrow, prow, vss, vdd
+
+
+# ---------------------------------------------------------------------------
+# Preamplifier band: tail units, bias, input pair and mirror load
+# ---------------------------------------------------------------------------
+
+CENTRE   = 20.0   # pair and load centre line
+TAIL_Y   = 1.50   # tail units, facing up
+BIAS_Y   = 11.30  # tail cascode and bias NMOS, facing down
+PAIR_B   = 13.59  # input pair BAAB, facing up
+PAIR_A   = 20.35  # input pair ABBA, facing down
+LOAD_B   = 24.22  # mirror load BAAB, facing up
+LOAD_A   = 31.50  # mirror load ABBA, facing down
+
+# Eight tail units share their sources, four each side of the reference unit.
+TAIL_L = (6.20,  6.0, 2.0, 6, ["VSS", "VSS", "tailc", "VSS", "tailc", "VSS", "refc"],
+          ["VSS", "nbias", "nbias", "nbias", "nbias", "nbias"])
+TAIL_R = (21.60, 5.0, 2.0, 5, ["VSS", "tailc", "VSS", "tailc", "VSS", "VSS"],
+          ["nbias", "nbias", "nbias", "nbias", "VSS"])
+
+BIAS_N = [
+    (17.09, 8.0, 1.0,  4, ["tailc", "tail", "tailc", "tail", "tailc"], ["ncas"] * 4),
+    (13.66, 2.0, 2.0,  1, ["VSS", "VSS"],            ["ncas"]),
+    (8.23,  0.5, 4.0,  1, ["ncas", "VSS"],           ["ncas"]),
+    (4.80,  2.0, 2.0,  1, ["VSS", "VSS"],            ["nbias"]),
+    (23.66, 1.0, 1.0,  1, ["iin", "refc"],           ["ncas"]),
+    (26.09, 2.0, 0.13, 1, ["IREF", "iin"],           ["EN"]),
+    (27.65, 0.3, 0.13, 1, ["enb", "VSS"],            ["EN"]),
+    (29.21, 0.6, 0.13, 2, ["nbias", "VSS", "ncas"],  ["enb", "enb"]),
+    (31.28, 1.0, 2.0,  1, ["pgate", "VSS"],          ["nbias"]),
+]
+
+# Units of 1.25 um, ABBA over BAAB, with the drains at the row ends. LVS keeps a
+# dummy unless all its terminals share a net, so the dummies are apart on the rail.
+PAIR_X = CENTRE - 2.91
+PAIR_ROW_B = (["out", "tail", "outref", "tail", "out"],
+              ["FB", "VREF", "VREF", "FB"], {"FB": 0.84, "VREF": 2.22})
+PAIR_ROW_A = (["outref", "tail", "out", "tail", "outref"],
+              ["VREF", "FB", "FB", "VREF"], {"VREF": 4.98, "FB": 3.60})
+PAIR_DUMMIES = (PAIR_X - 2.08, PAIR_X + 6.22)
+
+LOAD_X = CENTRE - 1.91
+LOAD_ROW_B = ["out", "VDD", "outref", "VDD", "out"]
+LOAD_ROW_A = ["outref", "VDD", "out", "VDD", "outref"]
+LOAD_GATES = ["outref"] * 4
+LOAD_DUMMIES = (LOAD_X - 1.89, LOAD_X + 4.53)
+BIAS_P = [
+    (24.55, 2.0, 1.0,  2, ["pgate", "VDD", "ncas"],  ["pgate", "pgate"]),
+    (28.36, 0.6, 0.13, 2, ["enb", "VDD", "pgate"],   ["EN", "EN"]),
+]
+
+TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.1, "refc": 4.6, "iin": 5.1, "ncas": 5.6, "EN": 6.1, "IREF": 6.6}
+PAIR_TRACKS = {"out": 15.95, "outref": 16.45, "tail": 16.95, "VREF": 17.45, "FB": 17.95}
+LOAD_TRACKS = {"out": 26.6, "outref": 27.1, "pgate": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
+
+# Metal4 risers between bands, in gaps of the rows they cross
+OUT_X    = 11.78
+OUTREF_X = 13.85
+NCAS_X   = 36.00
+NBIAS_X  = AXIS + 20.67
+RES_X    = 24.22  # resistor's IREF end, under the iin pins
+RES_Y    = -1.65
+
+
+def preamp_band(draw):
+    rows = {}
+    rows["tail"] = tail = Row(draw, TAIL_Y, 1, "n")
+    for x, w, l, ng, strips, gates in (TAIL_L, TAIL_R):
+        tail.add(x, w, l, ng, strips, gates)
+
+    rows["bias"] = bias = Row(draw, BIAS_Y, -1, "n")
+    for x, w, l, ng, strips, gates in BIAS_N:
+        bias.add(x, w, l, ng, strips, gates)
+
+    rows["pair_b"] = pair_b = Row(draw, PAIR_B, 1, "n")
+    rows["pair_a"] = pair_a = Row(draw, PAIR_A, -1, "n")
+    for row, (strips, gates, contacts) in ((pair_b, PAIR_ROW_B), (pair_a, PAIR_ROW_A)):
+        row.add(PAIR_X, 5.0, 1.0, 4, strips, gates, contact_at=contacts)
+        for x in PAIR_DUMMIES:
+            row.add(x, 1.25, 1.0, 1, ["VSS", "VSS"], ["VSS"])
+
+    rows["load_b"] = load_b = Row(draw, LOAD_B, 1, "p")
+    rows["load_a"] = load_a = Row(draw, LOAD_A, -1, "p")
+    load_b.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_B, LOAD_GATES)
+    load_a.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_A, LOAD_GATES)
+    for row in (load_b, load_a):
+        for x in LOAD_DUMMIES:
+            row.add(x, 1.25, 0.5, 1, ["VDD", "VDD"], ["VDD"])
+    for x, w, l, ng, strips, gates in BIAS_P:
+        load_b.add(x, w, l, ng, strips, gates)
+
+    # gate line filter, lying along the bottom edge
+    cell = draw.pcell("rhigh", {"w": "0.5u", "l": "17u", "b": "0"})
+    draw.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 90, False, RES_X, RES_Y)))
+    resistor = []
+    for end in (-0.28, 17.28):
+        x, y = RES_X - end, RES_Y + 0.25
+        draw.via1(x, y)
+        riser(draw, x, y)
+        resistor.append(Pin("", x, y, METAL4))
+    rows["resistor"] = resistor
+
+    rails = {
+        "tail":   tail.rail(3.2, 34.3),
+        "bias":   bias.rail(3.2, 34.3),
+        "pair_a": pair_a.rail(14.5, 25.4),
+        "load_b": load_b.rail(15.7, 30.1),
+        "load_a": load_a.rail(8.6, 24.2),
+    }
+    return rows, rails
+
+
+# ---------------------------------------------------------------------------
+# Straps, net by net
+# ---------------------------------------------------------------------------
+
+def pins_of(net, *rows):
+    return [pin for row in rows for pin in row.pins.get(net, [])]
+
+
+def strap(draw, rows, nrow, prow):
+    tail, bias = rows["tail"], rows["bias"]
+    pair_b, pair_a = rows["pair_b"], rows["pair_a"]
+    load_b, load_a = rows["load_b"], rows["load_a"]
+    nbias_end, iin_end = rows["resistor"][1], rows["resistor"][0]
+    band = lambda net: LATCH_Y + LATCH_TRACKS[net]  # noqa: E731
+
+    # tail channel
+    track(draw, TAIL_TRACKS["nbias"], pins_of("nbias", tail, bias) + [nbias_end], ends=[NBIAS_X])
+    track(draw, TAIL_TRACKS["tailc"], pins_of("tailc", tail, bias))
+    track(draw, TAIL_TRACKS["refc"], pins_of("refc", tail, bias))
+    track(draw, TAIL_TRACKS["iin"], pins_of("iin", bias) + [iin_end])
+    track(draw, TAIL_TRACKS["ncas"], pins_of("ncas", bias), ends=[NCAS_X])
+    track(draw, TAIL_TRACKS["EN"], pins_of("EN", bias))
+    iref = pins_of("IREF", bias)
+    track(draw, TAIL_TRACKS["IREF"], iref, ends=[iref[0].x - 1.0])
+
+    # input pair channel; OUT and OUTREF run the same length
+    span = [OUT_X, PAIR_X + 5.82]
+    track(draw, PAIR_TRACKS["out"], pins_of("out", pair_b, pair_a), ends=span)
+    track(draw, PAIR_TRACKS["outref"], pins_of("outref", pair_b, pair_a), ends=span)
+    track(draw, PAIR_TRACKS["tail"], pins_of("tail", pair_b, pair_a, bias))
+    track(draw, PAIR_TRACKS["VREF"], pins_of("VREF", pair_b, pair_a))
+    track(draw, PAIR_TRACKS["FB"], pins_of("FB", pair_b, pair_a))
+
+    # mirror load channel
+    span = [OUT_X, LOAD_X + 3.82]
+    track(draw, LOAD_TRACKS["out"], pins_of("out", load_b, load_a), ends=span)
+    track(draw, LOAD_TRACKS["outref"], pins_of("outref", load_b, load_a), ends=span)
+    track(draw, LOAD_TRACKS["pgate"], pins_of("pgate", load_b, bias))
+    track(draw, LOAD_TRACKS["ncas"], pins_of("ncas", load_b), ends=[NCAS_X])
+    enb = pins_of("enb", bias)
+    track(draw, LOAD_TRACKS["enb"], pins_of("enb", load_b) + enb)
+    en = [pin for pin in pins_of("EN", bias) if pin.x < 26.0]
+    track(draw, LOAD_TRACKS["EN"], pins_of("EN", load_b) + en)
+
+    # latch band channel
+    for net, height in LATCH_TRACKS.items():
+        pins = pins_of(net, nrow, prow)
+        if net in ("out", "outref"):
+            ends = [OUT_X, AXIS - 1.96]
+        elif net == "ncas":
+            ends = [NCAS_X]
+        elif net == "nbias":
+            ends = [NBIAS_X]
         else:
-            one = place_tap(block, entry, x, base)
-        placed.append(one)
-        x = one.extent.right + GAP
-    return placed
+            ends = []
+        track(draw, LATCH_Y + height, pins, ends=ends)
+
+    # risers between the bands
+    column(draw, OUT_X, [PAIR_TRACKS["out"], LOAD_TRACKS["out"], band("out")])
+    column(draw, OUTREF_X, [PAIR_TRACKS["outref"], LOAD_TRACKS["outref"], band("outref")])
+    column(draw, NCAS_X, [TAIL_TRACKS["ncas"], LOAD_TRACKS["ncas"], band("ncas")])
+    column(draw, NBIAS_X, [TAIL_TRACKS["nbias"], band("nbias")])
 
 
-def draw_well(block, placed):
-    """One NWell over a PMOS row, holding its taps."""
-    shapes = [one.extent for one in placed if one.pmos or one.tap == "ntap1"]
-    if not shapes:
-        return
-    left = min(box.left for box in shapes) - 0.31
-    right = max(box.right for box in shapes) + 0.31
-    bottom = min(box.bottom for box in shapes) - 0.31
-    top = max(box.top for box in shapes) + 0.31
-    block.box(NWELL, left, bottom, right, top)
-
-    # The kit's ntap1 draws a buried layer, and the deck makes one under a well over
-    # 3 um wide (NBL.a). A strip through each tap joins the two without slivers; one
-    # over the whole well would make Magic see the PMOS as PNPs.
-    generated = pya.DBox(left, bottom, right, top).enlarged(-1.0, -1.0)
-    if generated.empty() or generated.width() <= 0 or generated.height() <= 0:
-        return
-    for one in placed:
-        if one.tap == "ntap1":
-            own = one.extent.enlarged(0.24, 0.24)
-            if own.overlaps(generated.enlarged(1.0, 1.0)):
-                block.box(BURIED, own.left, min(own.bottom, generated.bottom), own.right, max(own.top, generated.top))
+def supplies(draw, rails, vss, vdd):
+    for x, low, high in ((3.5, rails["tail"], rails["bias"]),
+                         (14.85, rails["bias"], rails["pair_a"]),
+                         (24.75, rails["pair_a"], vss)):
+        stack(draw, x, low)
+        stack(draw, x, high)
+        draw.wire(METAL4, x, low, x, high)
+    for x, low, high in ((16.0, rails["load_b"], rails["load_a"]),
+                         (8.9, rails["load_a"], vdd)):
+        stack(draw, x, low)
+        stack(draw, x, high)
+        draw.wire(METAL4, x, low, x, high)
 
 
-# ---------------------------------------------------------------------------
-# Channels and columns
-# ---------------------------------------------------------------------------
-
-def row_pins(entries):
-    """Pin x positions and height of a row, from a trial placement."""
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    trial = Block(layout, layout.create_cell("trial"))
-    placed = place_row(trial, entries, 0.0)
-    pins = {}
-    for one in placed:
-        for net, x, _ in one.terminals:
-            pins.setdefault(net, []).append(x)
-    return pins, max(one.extent.top for one in placed)
-
-
-def place_columns(wanted):
-    """Each column as near the middle of its pins as a free slot allows."""
-    taken, columns = [], {}
-    for net, (x, low, high) in sorted(wanted.items(), key=lambda item: (item[1][1] - item[1][2], item[0])):
-        slot = round(x / SPINE) * SPINE
-        for step in range(1000):
-            trial = slot + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)
-            if all(abs(trial - other) > SPINE - 1e-6 or high < other_low or low > other_high
-                   for other, other_low, other_high in taken):
-                break
-        taken.append((trial, low, high))
-        columns[net] = trial
-    return columns
-
-
-def pack_tracks(spans):
-    """Left-edge packing: nets whose spans stay apart share a track."""
-    ends, track_of = [], {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if end + PITCH + PAD <= left:
-                ends[index], track_of[net] = right, index
-                break
-        else:
-            ends.append(right)
-            track_of[net] = len(ends) - 1
-    return track_of, len(ends)
+def labels(draw, vss, vdd):
+    draw.label(METAL1, "VSS", AXIS, vss)
+    draw.label(METAL1, "VDD", AXIS, vdd)
+    for net in ("GCLK", "DEC", "CLKD"):
+        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else -12.0 if net == "DEC" else 16.0),
+                   LATCH_Y + LATCH_TRACKS[net])
+    draw.label(METAL3, "VREF", CENTRE, PAIR_TRACKS["VREF"])
+    draw.label(METAL3, "FB", CENTRE - 1.5, PAIR_TRACKS["FB"])
+    draw.label(METAL3, "EN", 26.5, TAIL_TRACKS["EN"])
+    draw.label(METAL3, "IREF", 25.8, TAIL_TRACKS["IREF"])
 
 
 def draw(target):
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("comparator_core")
-    block = Block(layout, top)
-
-    # pins of every row, and the nets that leave their row
-    trials = [row_pins(entries) for entries in ROWS]
-    rows_of = {}
-    for index, (pins, _) in enumerate(trials):
-        for net in pins:
-            rows_of.setdefault(net, []).append(index)
-    wanted = {}
-    for net, indices in rows_of.items():
-        if len(indices) > 1 or net in PORTS:
-            places = sorted(x for index in indices for x in trials[index][0][net])
-            wanted[net] = (places[len(places) // 2], min(indices), max(indices))
-    columns = place_columns(wanted)
-
-    # channel of each row: a net's track runs from its first pin to its last, or to its column
-    base, channels = 0.0, []
-    for index, (entries, (pins, height)) in enumerate(zip(ROWS, trials)):
-        spans = {}
-        for net, places in pins.items():
-            ends = places + ([columns[net]] if net in columns else [])
-            left = min(ends)
-            spans[net] = (left, max(max(ends), left + 1.0))
-        track_of, count = pack_tracks(spans)
-        placed = place_row(block, entries, base)
-        draw_well(block, placed)
-        first_track = base + height + MARGIN + WIRE / 2
-        tracks = {net: first_track + track * PITCH for net, track in track_of.items()}
-        channels.append((placed, tracks, spans))
-        base = first_track + (count - 1) * PITCH + WIRE / 2 + MARGIN + 0.4
-
-    # drops to the tracks, tracks to the columns
-    for placed, tracks, spans in channels:
-        for one in placed:
-            for net, x, y in one.terminals:
-                block.box(METAL2, x - WIRE / 2, y - PAD / 2, x + WIRE / 2, tracks[net] + PAD / 2)
-                block.square(VIA2, x, tracks[net], CUT)
-        for net, (left, right) in spans.items():
-            block.box(METAL3, left - PAD / 2, tracks[net] - WIRE / 2, right + PAD / 2, tracks[net] + WIRE / 2)
-            if net in columns:
-                block.square(VIA3, columns[net], tracks[net], CUT)
-
-    for net, x in columns.items():
-        levels = [channels[index][1][net] for index in rows_of[net]]
-        bottom, top_y = min(levels), max(max(levels), min(levels) + 1.0)
-        block.box(METAL4, x - WIRE / 2, bottom - PAD / 2, x + WIRE / 2, top_y + PAD / 2)
-        if net in PORTS:
-            top.shapes(layout.layer(*LABEL4)).insert(pya.DText(net, x, top_y))
+    draw = Layout()
+    nrow, prow, vss, vdd = latch_band(draw)
+    rows, rails = preamp_band(draw)
+    strap(draw, rows, nrow, prow)
+    supplies(draw, rails, vss, vdd)
+    labels(draw, vss, vdd)
 
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target), options)
-    box = top.dbbox()
+    draw.layout.write(str(target), options)
+    box = draw.top.dbbox()
     print(f"comparator_core: {box.width():.2f} um x {box.height():.2f} um")
 
 
