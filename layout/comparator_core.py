@@ -23,6 +23,8 @@ METAL3   = (30, 0)
 NWELL    = (31, 0)
 VIA3     = (49, 0)
 METAL4   = (50, 0)
+VIA4     = (66, 0)
+METAL5   = (67, 0)
 TEXT     = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 CUT      = 0.19   # via size
@@ -149,7 +151,7 @@ class Row:
     def width(self, w, l, ng):
         return shapes(self.cell(w, l, ng), ACTIVE)[0].width()
 
-    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None):
+    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None, beyond=()):
         """A PCell with its active's left edge at x; strips and gates listed left to right,
         or right to left with flip, which also puts the first gate's contact on the right."""
         draw = self.draw
@@ -160,6 +162,11 @@ class Row:
         reach = poly[0].top - height
         bottom = self.y0 if self.facing > 0 else self.y0 - height
         draw.place(cell, x, bottom)
+        # gates: the first net on a bar beyond the active, the second on a bar at the rail side
+        nets = []
+        for net in gates:
+            if net != self.supply and net not in nets:
+                nets.append(net)
         if flip:
             strips, gates = list(reversed(strips)), list(reversed(gates))
 
@@ -171,20 +178,15 @@ class Row:
         for net, sx in zip(strips, strip_x):
             if net == self.supply:
                 self.box(METAL1, sx - 0.08, -RAIL_GAP, sx + 0.08, 0.05)
-            elif net is not None:
+            elif net is not None and not net.startswith("~"):
                 self.pin(net, sx, middle)
-            else:
+            elif net is None:
                 # an inner strip joined by the diffusion alone, widened to the Metal1 area rule
                 self.box(METAL1, sx - 0.13, middle - 0.18, sx + 0.13, middle + 0.18)
 
-        # gates: the first net on a bar beyond the active, the second on a bar at the rail side
-        nets = []
-        for net in gates:
-            if net != self.supply and net not in nets:
-                nets.append(net)
         for index, net in enumerate(nets):
             chosen = [finger[k] for k, gate in enumerate(gates) if gate == net]
-            far = index == 0
+            far = index == 0 or net in beyond
             left_side = far != flip
             contact_x = x - SIDE if left_side else x + width + SIDE
             if contact_at and net in contact_at:
@@ -240,18 +242,34 @@ def riser(draw, x, y):
 def track(draw, y, pins, ends=()):
     """Metal3 track at y, with a Metal2 drop from each pin."""
     xs = list(ends)
+    if not pins:
+        return
     for pin in pins:
         draw.wire(pin.layer, pin.x, pin.y, pin.x, y)
         draw.square(VIA2 if pin.layer == METAL2 else VIA3, pin.x, y, CUT)
         xs.append(pin.x)
-    draw.wire(METAL3, min(xs), y, max(xs), y)
+    # at least 0.45 um between the end vias, for the Metal3 area rule
+    left, right = min(xs), max(xs)
+    grow = max(0.0, 0.45 - (right - left)) / 2
+    draw.wire(METAL3, left - grow, y, right + grow, y)
 
 
-def column(draw, x, levels, layer=METAL4):
-    """Metal4 riser joining tracks at the given heights."""
+def column(draw, x, levels, pin=None):
+    """Metal5 riser joining tracks at the given heights, and a gate pin at its top."""
     for y in levels:
         draw.square(VIA3, x, y, CUT)
-    draw.wire(layer, x, min(levels), x, max(levels))
+        draw.box(METAL4, x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
+        draw.square(VIA4, x, y, CUT)
+    ends = list(levels)
+    if pin is not None:
+        draw.box(METAL2, x - PAD / 2, pin.y - 0.25, x + PAD / 2, pin.y + 0.25)
+        draw.square(VIA2, x, pin.y, CUT)
+        for layer in (METAL3, METAL4):
+            draw.box(layer, x - 0.25, pin.y - PAD / 2, x + 0.25, pin.y + PAD / 2)
+        draw.square(VIA3, x, pin.y, CUT)
+        draw.square(VIA4, x, pin.y, CUT)
+        ends.append(pin.y)
+    draw.wire(METAL5, x, min(ends), x, max(ends))
 
 
 def stack(draw, x, y):
@@ -266,23 +284,28 @@ def stack(draw, x, y):
 
 AXIS     = 20.0
 LATCH_Y  = 35.5   # NMOS row of the latch band
-LATCH_P  = 10.2   # PMOS row, above the channel
+LATCH_P  = 6.1    # PMOS row, above the channel
 
-# distance from the axis, w, l, ng, strips and gates listed outward from the axis
+# Distance from the axis, w, l, ng, strips and gates left to right on the replica side,
+# and gate contacts over a finger. A strip net starting with ~ is joined in Metal1 alone.
 CORE_N = [
-    (0.80, "m3", 0.5, 0.13, 1, ["outm", "dp"],           ["outp"]),
-    (2.36, "m1", 0.4, 0.40, 1, ["dp", "tail"],           ["inp"]),
-    (4.19, "m0", 2.0, 0.13, 2, ["VSS", "tail", "VSS"],   ["clk", "clk"]),
-    (6.26, "m2", 0.4, 0.40, 1, ["tail", "dn"],           ["inn"]),
-    (8.09, "m4", 0.5, 0.13, 1, ["dn", "outp"],           ["outm"]),
+    (0.68, "m4", 0.5, 0.13, 1, ["outp", "dn"],            ["outm"],        None),
+    (1.70, "m2", 0.4, 0.40, 1, ["~dn", "~tail"],          ["inn"],         {"inn": 0.54}),
+    (2.99, "m0", 2.0, 0.13, 2, ["~tail", "VSS", "~tail"], ["clk", "clk"],  {"clk": 0.66}),
+    (4.52, "m1", 0.4, 0.40, 1, ["~tail", "~dp"],          ["inp"],         {"inp": 0.54}),
+    (5.81, "m3", 0.5, 0.13, 1, ["dp", "outm"],            ["outp"],        {"outp": 1.21}),
 ]
 CORE_P = [
-    (0.80, "m9", 0.6, 0.13, 2, ["dp", "VDD", "outm"],    ["clk", "clk"]),
-    (2.87, "m5", 1.0, 0.13, 2, ["outm", "VDD", "outp"],  ["outp", "outm"]),
-    (5.49, "m8", 0.6, 0.13, 2, ["outp", "VDD", "dn"],    ["clk", "clk"]),
+    (1.46, "m10", 0.6, 0.13, 2, ["dn", "VDD", "outp"],    ["clk", "clk"],  {"clk": 0.66}),
+    (2.99, "m6",  1.0, 0.13, 2, ["~outp", "VDD", "~outm"], ["outm", "outp"],
+     {"outm": 0.405, "outp": 0.915}),
+    (4.52, "m9",  0.6, 0.13, 2, ["outm", "VDD", "dp"],    ["clk", "clk"],  {"clk": 0.66}),
 ]
+CORE_BRIDGES_N = [(1.34, 1.85), (2.63, 3.14), (4.16, 4.67), (5.45, 5.96)]
+CORE_BRIDGES_P = [(2.63, 3.14), (4.16, 4.67)]
+CORE_LINK      = (3.14, 4.16)  # the two tail strips of m0
 
-# The replica's right input device is half width, so it always resolves the same way.
+# The replica's right input device is twice the latch's, so it always resolves the same way.
 LATCH_NETS   = {"tail": "ltail", "dp": "dp", "dn": "dn", "outm": "outm", "outp": "outp",
                 "inp": "out", "inn": "outref", "clk": "GCLK"}
 REPLICA_NETS = {"tail": "rtail", "dp": "rdp", "dn": "rdn", "outm": "routm", "outp": "routp",
@@ -291,80 +314,101 @@ REPLICA_W    = {"m1": 0.8}
 
 # latch buffers and set-reset hold, outward of the latch
 LATCH_N = [
-    (9.65,  0.6, 0.13, 2, ["outmb", "VSS", "outpb"],     ["outm", "outp"]),
-    (12.27, 0.6, 0.13, 2, ["VSS", "DEC", "VSS"],         ["outpb", "decb"]),
-    (14.89, 0.6, 0.13, 2, ["VSS", "decb", "VSS"],        ["outmb", "DEC"]),
+    (7.92,  0.6, 0.13, 2, ["outmb", "VSS", "outpb"],      ["outm", "outp"]),
+    (10.54, 0.6, 0.13, 2, ["VSS", "DEC", "VSS"],          ["outpb", "decb"]),
+    (13.16, 0.6, 0.13, 2, ["VSS", "decb", "VSS"],         ["outmb", "DEC"]),
 ]
 LATCH_PX = [
-    (7.56,  0.6, 0.13, 2, ["outmb", "VDD", "outpb"],     ["outm", "outp"]),
-    (10.18, 2.0, 0.13, 2, ["DEC", None, "VDD"],          ["decb", "outpb"]),
-    (12.80, 2.0, 0.13, 2, ["VDD", None, "decb"],         ["outmb", "DEC"]),
+    (6.60,  0.6, 0.13, 2, ["outmb", "VDD", "outpb"],      ["outm", "outp"]),
+    (9.22,  2.0, 0.13, 2, ["DEC", None, "VDD"],           ["decb", "outpb"]),
+    (11.84, 2.0, 0.13, 2, ["VDD", None, "decb"],          ["outmb", "DEC"]),
 ]
 
 # done gate, margin delay and output buffer, outward of the replica
 REPLICA_N = [
-    (9.65,  1.0,  0.13, 2, ["done", None, "VSS"],        ["routm", "routp"]),
-    (12.27, 0.3,  0.13, 1, ["slow", "sfoot"],            ["done"]),
-    (13.83, 0.6,  0.60, 1, ["VSS", "VSS"],               ["slow"]),
-    (15.86, 0.15, 0.50, 1, ["slowb", "VSS"],             ["slow"]),
-    (17.85, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],     ["slowb", "clkdb"]),
-    (20.47, 2.0,  2.00, 2, ["VSS", "sfoot", "VSS"],      ["nbias", "nbias"]),
+    (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],         ["routm", "routp"]),
+    (10.54, 2.0,  2.00, 2, ["VSS", "sfoot", "VSS"],       ["nbias", "nbias"]),
+    (16.35, 0.3,  0.13, 1, ["sfoot", "slow"],             ["done"]),
+    (17.91, 0.6,  0.60, 1, ["VSS", "VSS"],                ["slow"]),
+    (19.94, 0.15, 0.50, 1, ["slowb", "VSS"],              ["slow"]),
+    (21.80, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],      ["slowb", "clkdb"]),
 ]
 REPLICA_PX = [
-    (7.56,  1.0, 0.13, 2, ["done", "VDD", "done"],       ["routm", "routp"]),
-    (10.18, 0.3, 0.13, 1, ["slow", "VDD"],               ["done"]),
-    (11.74, 0.3, 0.50, 1, ["slowb", "VDD"],              ["slow"]),
-    (13.67, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],      ["slowb", "clkdb"]),
+    (6.60,  1.0, 0.13, 2, ["done", "VDD", "done"],        ["routm", "routp"]),
+    (16.50, 0.3, 0.13, 1, ["slow", "VDD"],                ["done"]),
+    (18.06, 0.3, 0.50, 1, ["slowb", "VDD"],               ["slow"]),
+    (19.99, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],       ["slowb", "clkdb"]),
 ]
 
 # channel tracks above the NMOS row; the two halves share a height where they stay apart
 LATCH_TRACKS = {
-    "ltail": 2.0, "rtail": 2.0,
-    "dp":    2.5, "rdp":   2.5,
-    "dn":    3.0, "rdn":   3.0,
-    "outm":  3.5, "routm": 3.5,
-    "outp":  4.0, "routp": 4.0,
-    "GCLK":  4.5,
-    "out":   5.0, "ncas":  5.0,
-    "outref": 5.5, "done": 5.5,
-    "outmb": 6.0, "slow":  6.0,
-    "outpb": 6.5, "sfoot": 6.5,
-    "DEC":   7.0, "slowb": 7.0,
-    "decb":  7.5, "clkdb": 7.5,
-    "CLKD":  8.0, "nbias": 8.0,
+    "dp": 2.0,   "dn": 2.0,   "outpb": 2.0,  "rdp": 2.0,   "rdn": 2.0,  "ncas": 2.0,
+    "done": 2.0, "slowb": 2.0,
+    "outm": 2.5, "DEC": 2.5,  "routm": 2.5,  "sfoot": 2.5, "CLKD": 2.5,
+    "outp": 3.0, "routp": 3.0, "slow": 3.0,
+    "GCLK": 3.5, "outmb": 3.5, "clkdb": 3.5,
+    "decb": 4.0,
 }
+# gate pins fed from below on Metal5
+FED = {"out": -5.06, "outref": -2.24, "ncas": 2.24, "nbias": 10.14}
 
 
 def place_mirrored(row, spec, side):
-    d, w, l, ng, strips, gates = spec
+    # Contacts over fingers all sit beyond the active, clear of the supply strips.
+    d, w, l, ng, strips, gates, contacts = spec
+    width = row.width(w, l, ng)
+    far = set(contacts or ())
     if side > 0:
-        return row.add(AXIS + d, w, l, ng, strips, gates)
-    return row.add(AXIS - d - row.width(w, l, ng), w, l, ng, strips, gates, flip=True)
+        return row.add(AXIS + d, w, l, ng, strips, gates, contact_at=contacts, beyond=far)
+    if contacts:
+        contacts = {net: width - offset for net, offset in contacts.items()}
+    return row.add(AXIS - d - width, w, l, ng, strips, gates, flip=True, contact_at=contacts, beyond=far)
+
+
+def bridge(row, side, xa, xb, level):
+    left, right = sorted((AXIS + side * xa, AXIS + side * xb))
+    row.box(METAL1, left - 0.08, level - 0.1, right + 0.08, level + 0.1)
+
+
+def link(row, side, xa, xb, level):
+    """Metal2 over a supply strip between two strips of one net."""
+    left, right = sorted((AXIS + side * xa, AXIS + side * xb))
+    for x in (left, right):
+        row.draw.via1(x, row.gy(level))
+    row.draw.wire(METAL2, left, row.gy(level), right, row.gy(level))
 
 
 def latch_band(draw):
     nrow = Row(draw, LATCH_Y, 1, "n")
     prow = Row(draw, LATCH_Y + LATCH_P, -1, "p")
 
-    # StrongARM cores
+    # StrongARM cores, the latch a mirror of the replica
     for side, nets in ((-1, LATCH_NETS), (1, REPLICA_NETS)):
+        def named(net):
+            hidden = net is not None and net.startswith("~")
+            name = nets.get(net.lstrip("~"), net.lstrip("~")) if net else None
+            return "~" + name if hidden else name
+
         for rows, core in ((nrow, CORE_N), (prow, CORE_P)):
-            for d, name, w, l, ng, strips, gates in core:
+            for d, name, w, l, ng, strips, gates, contacts in core:
                 if side > 0:
                     w = REPLICA_W.get(name, w)
-                named = [nets.get(net, net) for net in strips]
-                place_mirrored(rows, (d, w, l, ng, named, [nets[net] for net in gates]), side)
+                if contacts:
+                    contacts = {nets[net]: offset for net, offset in contacts.items()}
+                place_mirrored(rows, (d, w, l, ng, [named(net) for net in strips],
+                                      [nets[net] for net in gates], contacts), side)
+        for xa, xb in CORE_BRIDGES_N:
+            bridge(nrow, side, xa, xb, 0.2)
+        link(nrow, side, CORE_LINK[0], CORE_LINK[1], 0.7)
+        for xa, xb in CORE_BRIDGES_P:
+            bridge(prow, side, xa, xb, 0.15)
 
-    for spec in LATCH_N:
-        place_mirrored(nrow, spec, -1)
-    for spec in LATCH_PX:
-        place_mirrored(prow, spec, -1)
-    for spec in REPLICA_N:
-        place_mirrored(nrow, spec, 1)
-    for spec in REPLICA_PX:
-        place_mirrored(prow, spec, 1)
+    for rows, specs, side in ((nrow, LATCH_N, -1), (prow, LATCH_PX, -1),
+                              (nrow, REPLICA_N, 1), (prow, REPLICA_PX, 1)):
+        for spec in specs:
+            place_mirrored(rows, (*spec, None), side)
 
-    left, right = AXIS - 18.5, AXIS + 26.5
+    left, right = AXIS - 15.4, AXIS + 24.1
     vss = nrow.rail(left, right)
     vdd = prow.rail(left, right)
     return nrow, prow, vss, vdd
@@ -423,11 +467,6 @@ TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.1, "refc": 4.6, "iin": 5.1, "ncas": 5.6,
 PAIR_TRACKS = {"out": 15.95, "outref": 16.45, "tail": 16.95, "VREF": 17.45, "FB": 17.95}
 LOAD_TRACKS = {"out": 26.6, "outref": 27.1, "pgate": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
 
-# Metal4 risers between bands, in gaps of the rows they cross
-OUT_X    = 11.78
-OUTREF_X = 13.85
-NCAS_X   = 36.00
-NBIAS_X  = AXIS + 20.67
 RES_X    = 24.22  # resistor's IREF end, under the iin pins
 RES_Y    = -1.65
 
@@ -451,8 +490,9 @@ def preamp_band(draw):
 
     rows["load_b"] = load_b = Row(draw, LOAD_B, 1, "p")
     rows["load_a"] = load_a = Row(draw, LOAD_A, -1, "p")
-    load_b.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_B, LOAD_GATES)
-    load_a.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_A, LOAD_GATES)
+    # gate contact right under the OUTREF riser
+    load_b.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_B, LOAD_GATES, contact_at={"outref": -0.33})
+    load_a.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_A, LOAD_GATES, contact_at={"outref": -0.33})
     for row in (load_b, load_a):
         for x in LOAD_DUMMIES:
             row.add(x, 1.25, 0.5, 1, ["VDD", "VDD"], ["VDD"])
@@ -473,7 +513,7 @@ def preamp_band(draw):
     rails = {
         "tail":   tail.rail(3.2, 34.3),
         "bias":   bias.rail(3.2, 34.3),
-        "pair_a": pair_a.rail(14.5, 25.4),
+        "pair_a": pair_a.rail(14.0, 25.4),
         "load_b": load_b.rail(15.7, 30.1),
         "load_a": load_a.rail(8.6, 24.2),
     }
@@ -493,20 +533,20 @@ def strap(draw, rows, nrow, prow):
     pair_b, pair_a = rows["pair_b"], rows["pair_a"]
     load_b, load_a = rows["load_b"], rows["load_a"]
     nbias_end, iin_end = rows["resistor"][1], rows["resistor"][0]
-    band = lambda net: LATCH_Y + LATCH_TRACKS[net]  # noqa: E731
+    fed = {net: AXIS + offset for net, offset in FED.items()}
 
     # tail channel
-    track(draw, TAIL_TRACKS["nbias"], pins_of("nbias", tail, bias) + [nbias_end], ends=[NBIAS_X])
+    track(draw, TAIL_TRACKS["nbias"], pins_of("nbias", tail, bias) + [nbias_end], ends=[fed["nbias"]])
     track(draw, TAIL_TRACKS["tailc"], pins_of("tailc", tail, bias))
     track(draw, TAIL_TRACKS["refc"], pins_of("refc", tail, bias))
     track(draw, TAIL_TRACKS["iin"], pins_of("iin", bias) + [iin_end])
-    track(draw, TAIL_TRACKS["ncas"], pins_of("ncas", bias), ends=[NCAS_X])
+    track(draw, TAIL_TRACKS["ncas"], pins_of("ncas", bias), ends=[fed["ncas"]])
     track(draw, TAIL_TRACKS["EN"], pins_of("EN", bias))
     iref = pins_of("IREF", bias)
     track(draw, TAIL_TRACKS["IREF"], iref, ends=[iref[0].x - 1.0])
 
     # input pair channel; OUT and OUTREF run the same length
-    span = [OUT_X, PAIR_X + 5.82]
+    span = [fed["out"], PAIR_X + 5.82]
     track(draw, PAIR_TRACKS["out"], pins_of("out", pair_b, pair_a), ends=span)
     track(draw, PAIR_TRACKS["outref"], pins_of("outref", pair_b, pair_a), ends=span)
     track(draw, PAIR_TRACKS["tail"], pins_of("tail", pair_b, pair_a, bias))
@@ -514,45 +554,36 @@ def strap(draw, rows, nrow, prow):
     track(draw, PAIR_TRACKS["FB"], pins_of("FB", pair_b, pair_a))
 
     # mirror load channel
-    span = [OUT_X, LOAD_X + 3.82]
+    span = [fed["out"], LOAD_X + 3.82]
     track(draw, LOAD_TRACKS["out"], pins_of("out", load_b, load_a), ends=span)
     track(draw, LOAD_TRACKS["outref"], pins_of("outref", load_b, load_a), ends=span)
     track(draw, LOAD_TRACKS["pgate"], pins_of("pgate", load_b, bias))
-    track(draw, LOAD_TRACKS["ncas"], pins_of("ncas", load_b), ends=[NCAS_X])
-    enb = pins_of("enb", bias)
-    track(draw, LOAD_TRACKS["enb"], pins_of("enb", load_b) + enb)
+    track(draw, LOAD_TRACKS["ncas"], pins_of("ncas", load_b), ends=[fed["ncas"]])
+    track(draw, LOAD_TRACKS["enb"], pins_of("enb", load_b, bias))
     en = [pin for pin in pins_of("EN", bias) if pin.x < 26.0]
     track(draw, LOAD_TRACKS["EN"], pins_of("EN", load_b) + en)
 
     # latch band channel
     for net, height in LATCH_TRACKS.items():
-        pins = pins_of(net, nrow, prow)
-        if net in ("out", "outref"):
-            ends = [OUT_X, AXIS - 1.96]
-        elif net == "ncas":
-            ends = [NCAS_X]
-        elif net == "nbias":
-            ends = [NBIAS_X]
-        else:
-            ends = []
-        track(draw, LATCH_Y + height, pins, ends=ends)
+        track(draw, LATCH_Y + height, pins_of(net, nrow, prow))
 
-    # risers between the bands
-    column(draw, OUT_X, [PAIR_TRACKS["out"], LOAD_TRACKS["out"], band("out")])
-    column(draw, OUTREF_X, [PAIR_TRACKS["outref"], LOAD_TRACKS["outref"], band("outref")])
-    column(draw, NCAS_X, [TAIL_TRACKS["ncas"], LOAD_TRACKS["ncas"], band("ncas")])
-    column(draw, NBIAS_X, [TAIL_TRACKS["nbias"], band("nbias")])
+    # risers from the preamplifier to the latch band
+    gate = lambda net: next(pin for pin in pins_of(net, nrow) if abs(pin.x - fed[net]) < 1e-6)  # noqa: E731
+    column(draw, fed["out"], [PAIR_TRACKS["out"], LOAD_TRACKS["out"]], gate("out"))
+    column(draw, fed["outref"], [PAIR_TRACKS["outref"], LOAD_TRACKS["outref"]], gate("outref"))
+    column(draw, fed["ncas"], [TAIL_TRACKS["ncas"], LOAD_TRACKS["ncas"]], gate("ncas"))
+    column(draw, fed["nbias"], [TAIL_TRACKS["nbias"]], gate("nbias"))
 
 
 def supplies(draw, rails, vss, vdd):
     for x, low, high in ((3.5, rails["tail"], rails["bias"]),
-                         (14.85, rails["bias"], rails["pair_a"]),
+                         (14.3, rails["bias"], rails["pair_a"]),
                          (24.75, rails["pair_a"], vss)):
         stack(draw, x, low)
         stack(draw, x, high)
         draw.wire(METAL4, x, low, x, high)
     for x, low, high in ((16.0, rails["load_b"], rails["load_a"]),
-                         (8.9, rails["load_a"], vdd)):
+                         (9.85, rails["load_a"], vdd)):
         stack(draw, x, low)
         stack(draw, x, high)
         draw.wire(METAL4, x, low, x, high)
@@ -562,7 +593,7 @@ def labels(draw, vss, vdd):
     draw.label(METAL1, "VSS", AXIS, vss)
     draw.label(METAL1, "VDD", AXIS, vdd)
     for net in ("GCLK", "DEC", "CLKD"):
-        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else -12.0 if net == "DEC" else 16.0),
+        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else -12.0 if net == "DEC" else 22.0),
                    LATCH_Y + LATCH_TRACKS[net])
     draw.label(METAL3, "VREF", CENTRE, PAIR_TRACKS["VREF"])
     draw.label(METAL3, "FB", CENTRE - 1.5, PAIR_TRACKS["FB"])
