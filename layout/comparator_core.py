@@ -340,13 +340,14 @@ REPLICA_PX = [
     (19.99, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],       ["slowb", "clkdb"]),
 ]
 
-# channel tracks above the NMOS row; the two halves share a height where they stay apart
+# Channel tracks above the NMOS row; the two halves share a height where they stay apart.
+# GCLK runs between the two latch outputs, which coupled 3 fF side by side.
 LATCH_TRACKS = {
-    "dp": 2.0,   "dn": 2.0,   "outpb": 2.0,  "rdp": 2.0,   "rdn": 2.0,  "ncas": 2.0,
+    "dp": 2.0,   "dn": 2.0,    "outpb": 2.0,  "rdp": 2.0,   "rdn": 2.0,  "ncas": 2.0,
     "done": 2.0, "slowb": 2.0,
-    "outm": 2.5, "DEC": 2.5,  "routm": 2.5,  "sfoot": 2.5, "CLKD": 2.5,
-    "outp": 3.0, "routp": 3.0, "slow": 3.0,
-    "GCLK": 3.5, "outmb": 3.5, "clkdb": 3.5,
+    "outm": 2.5, "DEC": 2.5,   "routm": 2.5,  "sfoot": 2.5, "CLKD": 2.5,
+    "GCLK": 3.0, "outmb": 3.0, "clkdb": 3.0,
+    "outp": 3.5, "routp": 3.5, "slow": 3.5,
     "decb": 4.0,
 }
 # gate pins fed from below on Metal5
@@ -463,9 +464,10 @@ BIAS_P = [
     (28.36, 0.6, 0.13, 2, ["enb", "VDD", "pgate"],   ["EN", "EN"]),
 ]
 
-TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.1, "refc": 4.6, "iin": 5.1, "ncas": 5.6, "EN": 6.1, "IREF": 6.6}
-PAIR_TRACKS = {"out": 15.95, "outref": 16.45, "tail": 16.95, "VREF": 17.45, "FB": 17.95}
-LOAD_TRACKS = {"out": 26.6, "outref": 27.1, "pgate": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
+# Long tracks in the tail channel sit 0.75 um apart, and OUT and OUTREF never side by side.
+TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.6, "EN": 7.35, "IREF": 8.1}
+PAIR_TRACKS = {"FB": 15.95, "out": 16.45, "tail": 16.95, "outref": 17.45, "VREF": 17.95}
+LOAD_TRACKS = {"out": 26.6, "pgate": 27.1, "outref": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
 
 RES_X    = 24.22  # resistor's IREF end, under the iin pins
 RES_Y    = -1.65
