@@ -324,20 +324,21 @@ LATCH_PX = [
     (11.84, 2.0, 0.13, 2, ["VDD", None, "decb"],          ["outmb", "DEC"]),
 ]
 
-# done gate, margin delay and output buffer, outward of the replica
+# done gate, margin delay and output buffer, outward of the replica; the starved
+# stage's current source goes last, as its foot node may carry wiring
 REPLICA_N = [
     (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],         ["routm", "routp"]),
-    (10.54, 2.0,  2.00, 2, ["VSS", "sfoot", "VSS"],       ["nbias", "nbias"]),
-    (16.35, 0.3,  0.13, 1, ["sfoot", "slow"],             ["done"]),
-    (17.91, 0.6,  0.60, 1, ["VSS", "VSS"],                ["slow"]),
-    (19.94, 0.15, 0.50, 1, ["slowb", "VSS"],              ["slow"]),
-    (21.80, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],      ["slowb", "clkdb"]),
+    (10.54, 0.3,  0.13, 1, ["sfoot", "slow"],             ["done"]),
+    (12.10, 0.6,  0.60, 1, ["VSS", "VSS"],                ["slow"]),
+    (14.13, 0.15, 0.50, 1, ["slowb", "VSS"],              ["slow"]),
+    (16.12, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],      ["slowb", "clkdb"]),
+    (18.74, 2.0,  2.00, 2, ["VSS", "sfoot", "VSS"],       ["nbias", "nbias"]),
 ]
 REPLICA_PX = [
     (6.60,  1.0, 0.13, 2, ["done", "VDD", "done"],        ["routm", "routp"]),
-    (16.50, 0.3, 0.13, 1, ["slow", "VDD"],                ["done"]),
-    (18.06, 0.3, 0.50, 1, ["slowb", "VDD"],               ["slow"]),
-    (19.99, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],       ["slowb", "clkdb"]),
+    (9.22,  0.3, 0.13, 1, ["slow", "VDD"],                ["done"]),
+    (10.78, 0.3, 0.50, 1, ["slowb", "VDD"],               ["slow"]),
+    (12.71, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],       ["slowb", "clkdb"]),
 ]
 
 # Channel tracks above the NMOS row; the two halves share a height where they stay apart.
@@ -345,13 +346,13 @@ REPLICA_PX = [
 LATCH_TRACKS = {
     "dp": 2.0,   "dn": 2.0,    "outpb": 2.0,  "rdp": 2.0,   "rdn": 2.0,  "ncas": 2.0,
     "done": 2.0, "slowb": 2.0,
-    "outm": 2.5, "DEC": 2.5,   "routm": 2.5,  "sfoot": 2.5, "CLKD": 2.5,
-    "GCLK": 3.0, "outmb": 3.0, "clkdb": 3.0,
-    "outp": 3.5, "routp": 3.5, "slow": 3.5,
-    "decb": 4.0,
+    "outm": 2.5, "DEC": 2.5,   "routm": 2.5,  "sfoot": 2.5,
+    "GCLK": 3.0, "outmb": 3.0, "slow": 3.0,
+    "outp": 3.5, "routp": 3.5, "clkdb": 3.5,
+    "decb": 4.0, "CLKD": 4.0,
 }
 # gate pins fed from below on Metal5
-FED = {"out": -5.06, "outref": -2.24, "ncas": 2.24, "nbias": 10.14}
+FED = {"out": -5.06, "outref": -2.24, "ncas": 2.24, "nbias": 18.34}
 
 
 def place_mirrored(row, spec, side):
@@ -595,7 +596,7 @@ def labels(draw, vss, vdd):
     draw.label(METAL1, "VSS", AXIS, vss)
     draw.label(METAL1, "VDD", AXIS, vdd)
     for net in ("GCLK", "DEC", "CLKD"):
-        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else -12.0 if net == "DEC" else 22.0),
+        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else -12.0 if net == "DEC" else 15.0),
                    LATCH_Y + LATCH_TRACKS[net])
     draw.label(METAL3, "VREF", CENTRE, PAIR_TRACKS["VREF"])
     draw.label(METAL3, "FB", CENTRE - 1.5, PAIR_TRACKS["FB"])
