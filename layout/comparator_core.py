@@ -151,7 +151,7 @@ class Row:
     def width(self, w, l, ng):
         return shapes(self.cell(w, l, ng), ACTIVE)[0].width()
 
-    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None, beyond=()):
+    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None, beyond=(), gate_pins=True):
         """A PCell with its active's left edge at x; strips and gates listed left to right,
         or right to left with flip, which also puts the first gate's contact on the right."""
         draw = self.draw
@@ -186,6 +186,13 @@ class Row:
 
         for index, net in enumerate(nets):
             chosen = [finger[k] for k, gate in enumerate(gates) if gate == net]
+            if not gate_pins:
+                # a bar joined to a neighbour's, without its own contact
+                level = height + GATE_Y
+                self.box(POLY, chosen[0][0], level - BAR / 2, chosen[-1][1], level + BAR / 2)
+                for left, right in chosen:
+                    self.box(POLY, left, height + reach - 0.01, right, level)
+                continue
             far = index == 0 or net in beyond
             left_side = far != flip
             contact_x = x - SIDE if left_side else x + width + SIDE
@@ -286,7 +293,7 @@ AXIS     = 20.0
 LATCH_Y  = 35.5   # NMOS row of the latch band
 LATCH_P  = 6.1    # PMOS row, above the channel
 
-# Distance from the axis, w, l, ng, strips and gates left to right on the replica side,
+# Distance from the axis, w, l, ng, strips and gates left to right on the latch side,
 # and gate contacts over a finger. A strip net starting with ~ is joined in Metal1 alone.
 CORE_N = [
     (0.68, "m4", 0.5, 0.13, 1, ["outp", "dn"],            ["outm"],        None),
@@ -312,7 +319,7 @@ REPLICA_NETS = {"tail": "rtail", "dp": "rdp", "dn": "rdn", "outm": "routm", "out
                 "inp": "ncas", "inn": "ncas", "clk": "GCLK"}
 REPLICA_W    = {"m1": 0.8}
 
-# latch buffers and set-reset hold, outward of the latch
+# latch buffers and set-reset hold, outward of the latch on the right
 LATCH_N = [
     (7.92,  0.6, 0.13, 2, ["outmb", "VSS", "outpb"],      ["outm", "outp"]),
     (10.54, 0.6, 0.13, 2, ["VSS", "DEC", "VSS"],          ["outpb", "decb"]),
@@ -324,7 +331,7 @@ LATCH_PX = [
     (11.84, 2.0, 0.13, 2, ["VDD", None, "decb"],          ["outmb", "DEC"]),
 ]
 
-# done gate, margin delay and output buffer, outward of the replica; the starved
+# done gate, margin delay and output buffer, outward of the replica on the left; the starved
 # stage's current source goes last, as its foot node may carry wiring
 REPLICA_N = [
     (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],         ["routm", "routp"]),
@@ -352,7 +359,7 @@ LATCH_TRACKS = {
     "decb": 4.0, "CLKD": 4.0,
 }
 # gate pins fed from below on Metal5
-FED = {"out": -5.06, "outref": -2.24, "ncas": 2.24, "nbias": 18.34}
+FED = {"out": 5.06, "outref": 2.24, "ncas": -2.24, "nbias": -18.34}
 
 
 def place_mirrored(row, spec, side):
@@ -385,7 +392,7 @@ def latch_band(draw):
     prow = Row(draw, LATCH_Y + LATCH_P, -1, "p")
 
     # StrongARM cores, the latch a mirror of the replica
-    for side, nets in ((-1, LATCH_NETS), (1, REPLICA_NETS)):
+    for side, nets in ((1, LATCH_NETS), (-1, REPLICA_NETS)):
         def named(net):
             hidden = net is not None and net.startswith("~")
             name = nets.get(net.lstrip("~"), net.lstrip("~")) if net else None
@@ -393,7 +400,7 @@ def latch_band(draw):
 
         for rows, core in ((nrow, CORE_N), (prow, CORE_P)):
             for d, name, w, l, ng, strips, gates, contacts in core:
-                if side > 0:
+                if nets is REPLICA_NETS:
                     w = REPLICA_W.get(name, w)
                 if contacts:
                     contacts = {nets[net]: offset for net, offset in contacts.items()}
@@ -405,14 +412,14 @@ def latch_band(draw):
         for xa, xb in CORE_BRIDGES_P:
             bridge(prow, side, xa, xb, 0.15)
 
-    for rows, specs, side in ((nrow, LATCH_N, -1), (prow, LATCH_PX, -1),
-                              (nrow, REPLICA_N, 1), (prow, REPLICA_PX, 1)):
+    for rows, specs, side in ((nrow, LATCH_N, 1), (prow, LATCH_PX, 1),
+                              (nrow, REPLICA_N, -1), (prow, REPLICA_PX, -1)):
         for spec in specs:
             place_mirrored(rows, (*spec, None), side)
 
-    left, right = AXIS - 15.4, AXIS + 24.1
+    left, right = AXIS - 24.1, AXIS + 15.4
     vss = nrow.rail(left, right)
-    vdd = prow.rail(left, right)
+    vdd = prow.rail(AXIS - 15.0, AXIS + 14.2)
     return nrow, prow, vss, vdd
 
 
@@ -428,7 +435,8 @@ PAIR_A   = 20.35  # input pair ABBA, facing down
 LOAD_B   = 24.22  # mirror load BAAB, facing up
 LOAD_A   = 31.50  # mirror load ABBA, facing down
 
-# Eight tail units share their sources, four each side of the reference unit.
+# Eight tail units share their sources, four each side of the reference unit, and
+# one gate bar with its contact at the left.
 TAIL_L = (6.20,  6.0, 2.0, 6, ["VSS", "VSS", "tailc", "VSS", "tailc", "VSS", "refc"],
           ["VSS", "nbias", "nbias", "nbias", "nbias", "nbias"])
 TAIL_R = (21.60, 5.0, 2.0, 5, ["VSS", "tailc", "VSS", "tailc", "VSS", "VSS"],
@@ -436,14 +444,14 @@ TAIL_R = (21.60, 5.0, 2.0, 5, ["VSS", "tailc", "VSS", "tailc", "VSS", "VSS"],
 
 BIAS_N = [
     (17.09, 8.0, 1.0,  4, ["tailc", "tail", "tailc", "tail", "tailc"], ["ncas"] * 4),
-    (13.66, 2.0, 2.0,  1, ["VSS", "VSS"],            ["ncas"]),
-    (8.23,  0.5, 4.0,  1, ["ncas", "VSS"],           ["ncas"]),
-    (4.80,  2.0, 2.0,  1, ["VSS", "VSS"],            ["nbias"]),
+    (13.46, 2.0, 2.0,  1, ["VSS", "VSS"],            ["ncas"]),
+    (7.83,  0.5, 4.0,  1, ["ncas", "VSS"],           ["ncas"]),
+    (6.07,  0.3, 0.13, 1, ["enb", "VSS"],            ["EN"]),
+    (3.80,  0.6, 0.13, 2, ["nbias", "VSS", "ncas"],  ["enb", "enb"]),
+    (0.17,  1.0, 2.0,  1, ["pgate", "VSS"],          ["nbias"]),
+    (-3.46, 2.0, 2.0,  1, ["VSS", "VSS"],            ["nbias"]),
     (23.66, 1.0, 1.0,  1, ["iin", "refc"],           ["ncas"]),
     (26.09, 2.0, 0.13, 1, ["IREF", "iin"],           ["EN"]),
-    (27.65, 0.3, 0.13, 1, ["enb", "VSS"],            ["EN"]),
-    (29.21, 0.6, 0.13, 2, ["nbias", "VSS", "ncas"],  ["enb", "enb"]),
-    (31.28, 1.0, 2.0,  1, ["pgate", "VSS"],          ["nbias"]),
 ]
 
 # Units of 1.25 um, ABBA over BAAB, with the drains at the row ends. LVS keeps a
@@ -452,7 +460,7 @@ PAIR_X = CENTRE - 2.91
 PAIR_ROW_B = (["out", "tail", "outref", "tail", "out"],
               ["FB", "VREF", "VREF", "FB"], {"FB": 0.84, "VREF": 2.22})
 PAIR_ROW_A = (["outref", "tail", "out", "tail", "outref"],
-              ["VREF", "FB", "FB", "VREF"], {"VREF": 4.98, "FB": 3.60})
+              ["VREF", "FB", "FB", "VREF"], {"VREF": 0.84, "FB": 2.22})
 PAIR_DUMMIES = (PAIR_X - 2.08, PAIR_X + 6.22)
 
 LOAD_X = CENTRE - 1.91
@@ -461,12 +469,13 @@ LOAD_ROW_A = ["outref", "VDD", "out", "VDD", "outref"]
 LOAD_GATES = ["outref"] * 4
 LOAD_DUMMIES = (LOAD_X - 1.89, LOAD_X + 4.53)
 BIAS_P = [
-    (24.55, 2.0, 1.0,  2, ["pgate", "VDD", "ncas"],  ["pgate", "pgate"]),
-    (28.36, 0.6, 0.13, 2, ["enb", "VDD", "pgate"],   ["EN", "EN"]),
+    (12.47, 2.0, 1.0,  2, ["pgate", "VDD", "ncas"],  ["pgate", "pgate"]),
+    (10.20, 0.6, 0.13, 2, ["enb", "VDD", "pgate"],   ["EN", "EN"]),
 ]
 
 # Long tracks in the tail channel sit 0.75 um apart, and OUT and OUTREF never side by side.
-TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.6, "EN": 7.35, "IREF": 8.1}
+TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.6, "EN": 7.35,
+               "IREF": 8.1, "enb": 8.1}
 PAIR_TRACKS = {"FB": 15.95, "out": 16.45, "tail": 16.95, "outref": 17.45, "VREF": 17.95}
 LOAD_TRACKS = {"out": 26.6, "pgate": 27.1, "outref": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
 
@@ -477,8 +486,10 @@ RES_Y    = -1.65
 def preamp_band(draw):
     rows = {}
     rows["tail"] = tail = Row(draw, TAIL_Y, 1, "n")
-    for x, w, l, ng, strips, gates in (TAIL_L, TAIL_R):
-        tail.add(x, w, l, ng, strips, gates)
+    for (x, w, l, ng, strips, gates), pins in ((TAIL_L, True), (TAIL_R, False)):
+        tail.add(x, w, l, ng, strips, gates, gate_pins=pins)
+    level = TAIL_Y + 1.0 + GATE_Y
+    draw.box(POLY, TAIL_L[0] + 14.0, level - BAR / 2, TAIL_R[0] + 0.5, level + BAR / 2)
 
     rows["bias"] = bias = Row(draw, BIAS_Y, -1, "n")
     for x, w, l, ng, strips, gates in BIAS_N:
@@ -494,8 +505,8 @@ def preamp_band(draw):
     rows["load_b"] = load_b = Row(draw, LOAD_B, 1, "p")
     rows["load_a"] = load_a = Row(draw, LOAD_A, -1, "p")
     # gate contact right under the OUTREF riser
-    load_b.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_B, LOAD_GATES, contact_at={"outref": -0.33})
-    load_a.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_A, LOAD_GATES, contact_at={"outref": -0.33})
+    load_b.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_B, LOAD_GATES, contact_at={"outref": 4.15})
+    load_a.add(LOAD_X, 5.0, 0.5, 4, LOAD_ROW_A, LOAD_GATES, contact_at={"outref": 4.15})
     for row in (load_b, load_a):
         for x in LOAD_DUMMIES:
             row.add(x, 1.25, 0.5, 1, ["VDD", "VDD"], ["VDD"])
@@ -514,11 +525,11 @@ def preamp_band(draw):
     rows["resistor"] = resistor
 
     rails = {
-        "tail":   tail.rail(3.2, 34.3),
-        "bias":   bias.rail(3.2, 34.3),
+        "tail":   tail.rail(-1.6, 34.3),
+        "bias":   bias.rail(-4.2, 34.3),
         "pair_a": pair_a.rail(14.0, 25.4),
-        "load_b": load_b.rail(15.7, 30.1),
-        "load_a": load_a.rail(8.6, 24.2),
+        "load_b": load_b.rail(9.4, 24.3),
+        "load_a": load_a.rail(12.4, 24.3),
     }
     return rows, rails
 
@@ -562,8 +573,11 @@ def strap(draw, rows, nrow, prow):
     track(draw, LOAD_TRACKS["outref"], pins_of("outref", load_b, load_a), ends=span)
     track(draw, LOAD_TRACKS["pgate"], pins_of("pgate", load_b, bias))
     track(draw, LOAD_TRACKS["ncas"], pins_of("ncas", load_b), ends=[fed["ncas"]])
-    track(draw, LOAD_TRACKS["enb"], pins_of("enb", load_b, bias))
-    en = [pin for pin in pins_of("EN", bias) if pin.x < 26.0]
+    # the enable inverter's output climbs once, from mi1
+    enb = sorted(pins_of("enb", bias), key=lambda pin: pin.x)
+    track(draw, TAIL_TRACKS["enb"], enb)
+    track(draw, LOAD_TRACKS["enb"], pins_of("enb", load_b) + enb[-1:])
+    en = [pin for pin in pins_of("EN", bias) if pin.x < 10.0]
     track(draw, LOAD_TRACKS["EN"], pins_of("EN", load_b) + en)
 
     # latch band channel
@@ -579,14 +593,14 @@ def strap(draw, rows, nrow, prow):
 
 
 def supplies(draw, rails, vss, vdd):
-    for x, low, high in ((3.5, rails["tail"], rails["bias"]),
+    for x, low, high in ((-1.3, rails["tail"], rails["bias"]),
                          (14.3, rails["bias"], rails["pair_a"]),
-                         (24.75, rails["pair_a"], vss)):
+                         (24.0, rails["pair_a"], vss)):
         stack(draw, x, low)
         stack(draw, x, high)
         draw.wire(METAL4, x, low, x, high)
     for x, low, high in ((16.0, rails["load_b"], rails["load_a"]),
-                         (9.85, rails["load_a"], vdd)):
+                         (12.74, rails["load_a"], vdd)):
         stack(draw, x, low)
         stack(draw, x, high)
         draw.wire(METAL4, x, low, x, high)
@@ -596,11 +610,11 @@ def labels(draw, vss, vdd):
     draw.label(METAL1, "VSS", AXIS, vss)
     draw.label(METAL1, "VDD", AXIS, vdd)
     for net in ("GCLK", "DEC", "CLKD"):
-        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else -12.0 if net == "DEC" else 15.0),
+        draw.label(METAL3, net, AXIS + (0.0 if net == "GCLK" else 12.0 if net == "DEC" else -15.0),
                    LATCH_Y + LATCH_TRACKS[net])
-    draw.label(METAL3, "VREF", CENTRE, PAIR_TRACKS["VREF"])
+    draw.label(METAL3, "VREF", CENTRE - 1.4, PAIR_TRACKS["VREF"])
     draw.label(METAL3, "FB", CENTRE - 1.5, PAIR_TRACKS["FB"])
-    draw.label(METAL3, "EN", 26.5, TAIL_TRACKS["EN"])
+    draw.label(METAL3, "EN", 20.0, TAIL_TRACKS["EN"])
     draw.label(METAL3, "IREF", 25.8, TAIL_TRACKS["IREF"])
 
 
