@@ -479,7 +479,8 @@ TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.
 PAIR_TRACKS = {"FB": 15.95, "out": 16.45, "tail": 16.95, "outref": 17.45, "VREF": 17.95}
 LOAD_TRACKS = {"out": 26.6, "pgate": 27.1, "outref": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
 
-RES_X    = 24.22  # resistor's IREF end, under the iin pins
+RES_X    = 24.22  # resistor's iin end, under the iin pins
+EN_X     = 9.80
 RES_Y    = -1.65
 
 
@@ -555,7 +556,7 @@ def strap(draw, rows, nrow, prow):
     track(draw, TAIL_TRACKS["refc"], pins_of("refc", tail, bias))
     track(draw, TAIL_TRACKS["iin"], pins_of("iin", bias) + [iin_end])
     track(draw, TAIL_TRACKS["ncas"], pins_of("ncas", bias), ends=[fed["ncas"]])
-    track(draw, TAIL_TRACKS["EN"], pins_of("EN", bias))
+    track(draw, TAIL_TRACKS["EN"], pins_of("EN", bias), ends=[EN_X])
     iref = pins_of("IREF", bias)
     track(draw, TAIL_TRACKS["IREF"], iref, ends=[iref[0].x - 1.0])
 
@@ -577,8 +578,11 @@ def strap(draw, rows, nrow, prow):
     enb = sorted(pins_of("enb", bias), key=lambda pin: pin.x)
     track(draw, TAIL_TRACKS["enb"], enb)
     track(draw, LOAD_TRACKS["enb"], pins_of("enb", load_b) + enb[-1:])
-    en = [pin for pin in pins_of("EN", bias) if pin.x < 10.0]
-    track(draw, LOAD_TRACKS["EN"], pins_of("EN", load_b) + en)
+    # EN climbs under the PMOS inverter, away from its output
+    track(draw, LOAD_TRACKS["EN"], pins_of("EN", load_b), ends=[EN_X])
+    for y in (TAIL_TRACKS["EN"], LOAD_TRACKS["EN"]):
+        draw.square(VIA3, EN_X, y, CUT)
+    draw.wire(METAL4, EN_X, TAIL_TRACKS["EN"], EN_X, LOAD_TRACKS["EN"])
 
     # latch band channel
     for net, height in LATCH_TRACKS.items():
