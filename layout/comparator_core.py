@@ -334,12 +334,11 @@ LATCH_PX = [
 # done gate, margin delay and output buffer, outward of the replica on the left; the starved
 # stage's current source goes last, as its foot node may carry wiring
 REPLICA_N = [
-    (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],         ["routm", "routp"]),
-    (10.54, 0.3,  0.13, 1, ["sfoot", "slow"],             ["done"]),
-    (12.10, 0.6,  0.60, 1, ["VSS", "VSS"],                ["slow"]),
-    (14.13, 0.15, 0.50, 1, ["slowb", "VSS"],              ["slow"]),
-    (16.12, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],      ["slowb", "clkdb"]),
-    (18.74, 2.0,  2.00, 2, ["VSS", "sfoot", "VSS"],       ["nbias", "nbias"]),
+    (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],                         ["routm", "routp"]),
+    (10.54, 0.3,  0.13, 1, ["sfoot", "slow"],                             ["done"]),
+    (12.10, 0.15, 0.50, 1, ["slowb", "VSS"],                              ["slow"]),
+    (14.09, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],                      ["slowb", "clkdb"]),
+    (16.71, 4.0,  2.00, 4, ["VSS", "sfoot", "VSS", "sfoot", "VSS"],       ["nbias"] * 4),
 ]
 REPLICA_PX = [
     (6.60,  1.0, 0.13, 2, ["done", "VDD", "done"],        ["routm", "routp"]),
@@ -354,12 +353,12 @@ LATCH_TRACKS = {
     "dp": 2.0,   "dn": 2.0,    "outpb": 2.0,  "rdp": 2.0,   "rdn": 2.0,  "ncas": 2.0,
     "done": 2.0, "slowb": 2.0,
     "outm": 2.5, "DEC": 2.5,   "routm": 2.5,  "sfoot": 2.5,
-    "GCLK": 3.0, "outmb": 3.0, "slow": 3.0,
+    "GCLK": 3.0, "outmb": 3.0, "slow": 3.0,  "CLKD": 3.0,
     "outp": 3.5, "routp": 3.5, "clkdb": 3.5,
-    "decb": 4.0, "CLKD": 4.0,
+    "decb": 4.0,
 }
 # gate pins fed from below on Metal5
-FED = {"out": 5.06, "outref": 2.24, "ncas": -2.24, "nbias": -18.34}
+FED = {"out": 5.06, "outref": 2.24, "ncas": -2.24, "nbias": -16.31}
 
 
 def place_mirrored(row, spec, side):
@@ -417,7 +416,7 @@ def latch_band(draw):
         for spec in specs:
             place_mirrored(rows, (*spec, None), side)
 
-    left, right = AXIS - 24.1, AXIS + 15.4
+    left, right = AXIS - 26.9, AXIS + 15.4
     vss = nrow.rail(left, right)
     vdd = prow.rail(AXIS - 15.0, AXIS + 14.2)
     return nrow, prow, vss, vdd
@@ -447,7 +446,7 @@ BIAS_N = [
     (13.46, 2.0, 2.0,  1, ["VSS", "VSS"],            ["ncas"]),
     (7.83,  0.5, 4.0,  1, ["ncas", "VSS"],           ["ncas"]),
     (6.07,  0.3, 0.13, 1, ["enb", "VSS"],            ["EN"]),
-    (3.80,  0.6, 0.13, 2, ["nbias", "VSS", "ncas"],  ["enb", "enb"]),
+    (3.54,  0.6, 0.13, 2, ["nbias", "VSS", "ncas"],  ["enb", "enb"]),
     (0.17,  1.0, 2.0,  1, ["pgate", "VSS"],          ["nbias"]),
     (-3.46, 2.0, 2.0,  1, ["VSS", "VSS"],            ["nbias"]),
     (23.66, 1.0, 1.0,  1, ["iin", "refc"],           ["ncas"]),

@@ -79,8 +79,10 @@ foreach sign -1 1
 end
 let t_dec_ns = 1e9*vecmax(tdec)
 let t_clkd_ns = 1e9*vecmin(tclkd)
+* the controller's constraints want the earliest CLKD a nanosecond after the latest DEC
+let t_margin_ns = t_clkd_ns - t_dec_ns
 let i_core_ua = 1e6*mean(icore)
-print t_dec_ns t_clkd_ns i_core_ua
+print t_dec_ns t_clkd_ns t_margin_ns i_core_ua
 rusage totalcputime
 .endc
 .end
