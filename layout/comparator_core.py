@@ -348,14 +348,14 @@ REPLICA_PX = [
 ]
 
 # Channel tracks above the NMOS row; the two halves share a height where they stay apart.
-# GCLK runs between the two latch outputs, which coupled 3 fF side by side.
+# The latch outputs run a track apart, and GCLK lowest, where it only crosses them.
 LATCH_TRACKS = {
-    "dp": 2.0,   "dn": 2.0,    "outpb": 2.0,  "rdp": 2.0,   "rdn": 2.0,  "ncas": 2.0,
-    "done": 2.0, "slowb": 2.0,
-    "outm": 2.5, "DEC": 2.5,   "routm": 2.5,  "sfoot": 2.5,
-    "GCLK": 3.0, "outmb": 3.0, "slow": 3.0,  "CLKD": 3.0,
-    "outp": 3.5, "routp": 3.5, "clkdb": 3.5,
-    "decb": 4.0,
+    "GCLK":  2.0, "DEC":   2.0, "sfoot": 2.0,
+    "dp":    2.5, "dn":    2.5, "outpb": 2.5, "rdp":  2.5, "rdn": 2.5, "ncas": 2.5,
+    "done":  2.5, "slowb": 2.5,
+    "outm":  3.0, "decb":  3.0, "routm": 3.0, "slow": 3.0, "CLKD": 3.0,
+    "outmb": 3.5, "clkdb": 3.5,
+    "outp":  4.0, "routp": 4.0,
 }
 # gate pins fed from below on Metal5
 FED = {"out": 5.06, "outref": 2.24, "ncas": -2.24, "nbias": -16.31}
@@ -472,9 +472,10 @@ BIAS_P = [
     (10.20, 0.6, 0.13, 2, ["enb", "VDD", "pgate"],   ["EN", "EN"]),
 ]
 
-# Long tracks in the tail channel sit 0.75 um apart, and OUT and OUTREF never side by side.
-TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.6, "EN": 7.35,
-               "IREF": 8.1, "enb": 8.1}
+# Long tracks in the tail channel sit 0.75 um apart, EN and NCAS not side by side, and
+# OUT and OUTREF never side by side.
+TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.6, "IREF": 7.35,
+               "enb": 7.35, "EN": 8.1}
 PAIR_TRACKS = {"FB": 15.95, "out": 16.45, "tail": 16.95, "outref": 17.45, "VREF": 17.95}
 LOAD_TRACKS = {"out": 26.6, "pgate": 27.1, "outref": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
 
