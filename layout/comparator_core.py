@@ -73,11 +73,6 @@ class Layout:
         self.square(VIA1, x, y, CUT)
         self.square(METAL2, x, y, PAD)
 
-    def via2(self, x, y):
-        self.square(VIA2, x, y, CUT)
-        self.square(METAL2, x, y, PAD)
-        self.square(METAL3, x, y, PAD)
-
     def via3(self, x, y):
         self.square(VIA3, x, y, CUT)
         self.square(METAL3, x, y, PAD)
@@ -127,7 +122,6 @@ class Row:
         self.supply = "VSS" if kind == "n" else "VDD"
         self.pins = {}
         self.extent = None
-        self.reach = 0.0
 
     def gy(self, local):
         return self.y0 + self.facing * local
@@ -151,7 +145,8 @@ class Row:
     def width(self, w, l, ng):
         return shapes(self.cell(w, l, ng), ACTIVE)[0].width()
 
-    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None, beyond=(), gate_pins=True):
+    def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None,
+            beyond=(), gate_pins=True):
         """A PCell with its active's left edge at x; strips and gates listed left to right,
         or right to left with flip, which also puts the first gate's contact on the right."""
         draw = self.draw
@@ -162,7 +157,7 @@ class Row:
         reach = poly[0].top - height
         bottom = self.y0 if self.facing > 0 else self.y0 - height
         draw.place(cell, x, bottom)
-        # gates: the first net on a bar beyond the active, the second on a bar at the rail side
+        # The first gate net gets a bar beyond the active, the second one at the rail side.
         nets = []
         for net in gates:
             if net != self.supply and net not in nets:
@@ -221,11 +216,11 @@ class Row:
 
         box = pya.DBox(x, 0, x + width, height)
         self.extent = box if self.extent is None else self.extent + box
-        self.reach = max(self.reach, height + GATE_Y + PAD / 2)
-        return strip_x
 
-    def rail(self, left, right, taps=()):
-        """Tap rail under the whole row; P rows get their well."""
+    def rail(self, left, right):
+        """Tap rail under the whole row, and the well of a PMOS row."""
+        # The ntap rail's own buried layer is 1.03 um tall, enough for NBL.a where it
+        # meets the one the deck makes under a well over 3 um tall.
         draw = self.draw
         bottom, top = -RAIL_GAP - RAIL, -RAIL_GAP
         self.box(METAL1, left, bottom, right, top)
@@ -247,7 +242,7 @@ def riser(draw, x, y):
 
 
 def track(draw, y, pins, ends=()):
-    """Metal3 track at y, with a Metal2 drop from each pin."""
+    """Metal3 track at y, with a drop from each pin."""
     xs = list(ends)
     if not pins:
         return
@@ -280,7 +275,7 @@ def column(draw, x, levels, pin=None):
 
 
 def stack(draw, x, y):
-    """Vias from Metal1 up to the given metal."""
+    """Vias from a rail's Metal1 up to Metal4."""
     draw.via1(x, y)
     riser(draw, x, y)
 
@@ -312,7 +307,7 @@ CORE_BRIDGES_N = [(1.34, 1.85), (2.63, 3.14), (4.16, 4.67), (5.45, 5.96)]
 CORE_BRIDGES_P = [(2.63, 3.14), (4.16, 4.67)]
 CORE_LINK      = (3.14, 4.16)  # the two tail strips of m0
 
-# The replica's right input device is twice the latch's, so it always resolves the same way.
+# One input device of the replica is twice the other, so it always resolves the same way.
 LATCH_NETS   = {"tail": "ltail", "dp": "dp", "dn": "dn", "outm": "outm", "outp": "outp",
                 "inp": "out", "inn": "outref", "clk": "GCLK"}
 REPLICA_NETS = {"tail": "rtail", "dp": "rdp", "dn": "rdn", "outm": "routm", "outp": "routp",
@@ -331,8 +326,8 @@ LATCH_PX = [
     (11.84, 2.0, 0.13, 2, ["VDD", None, "decb"],          ["outmb", "DEC"]),
 ]
 
-# done gate, margin delay and output buffer, outward of the replica on the left; the starved
-# stage's current source goes last, as its foot node may carry wiring
+# done gate, margin delay and output buffer, outward of the replica on the left
+# The starved stage's current source goes last, as wiring on its foot node costs no delay.
 REPLICA_N = [
     (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],                         ["routm", "routp"]),
     (10.54, 0.3,  0.13, 1, ["sfoot", "slow"],                             ["done"]),
@@ -347,8 +342,8 @@ REPLICA_PX = [
     (12.71, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],       ["slowb", "clkdb"]),
 ]
 
-# Channel tracks above the NMOS row; the two halves share a height where they stay apart.
-# The latch outputs run a track apart, and GCLK lowest, where it only crosses them.
+# Channel tracks above the NMOS row. The two halves share a height where they stay apart,
+# the latch outputs run a track apart, and GCLK runs lowest, where it only crosses them.
 LATCH_TRACKS = {
     "GCLK":  2.0, "DEC":   2.0, "sfoot": 2.0,
     "dp":    2.5, "dn":    2.5, "outpb": 2.5, "rdp":  2.5, "rdn": 2.5, "ncas": 2.5,
@@ -367,10 +362,11 @@ def place_mirrored(row, spec, side):
     width = row.width(w, l, ng)
     far = set(contacts or ())
     if side > 0:
-        return row.add(AXIS + d, w, l, ng, strips, gates, contact_at=contacts, beyond=far)
+        row.add(AXIS + d, w, l, ng, strips, gates, contact_at=contacts, beyond=far)
+        return
     if contacts:
         contacts = {net: width - offset for net, offset in contacts.items()}
-    return row.add(AXIS - d - width, w, l, ng, strips, gates, flip=True, contact_at=contacts, beyond=far)
+    row.add(AXIS - d - width, w, l, ng, strips, gates, flip=True, contact_at=contacts, beyond=far)
 
 
 def bridge(row, side, xa, xb, level):
