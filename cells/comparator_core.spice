@@ -47,9 +47,9 @@ xd4  d0    routp VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p p
 * Margin delay
 * ---------------------------------------------------------------------------
 
-* The falling edge of slow is starved to four bias units (4 uA), with no delay cap on
+* The falling edge of slow is starved to three bias units (3 uA), with no delay cap on
 * slow. The drawn core's wiring slows every stage of the replica path, and with two units
-* and a 0.6/0.6 cap on slow CLKD came 6.6 ns after GCLK at the slow corner. Four units
+* and a 0.6/0.6 cap on slow CLKD came 6.6 ns after GCLK at the slow corner. Three units
 * bring it under 4.5 ns and still leave CLKD more than 1 ns after DEC at every corner.
 * The next inverter is long and narrow to hold its crowbar current on that slow edge.
 xs1  slow  done  VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
@@ -57,7 +57,6 @@ xs2  slow  done  sfoot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p 
 xs3a sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
 xs3b sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
 xs3c sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
-xs3d sfoot nbias VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 ad=0.29p  as=0.29p  pd=2.58u ps=2.58u
 xs5  slowb slow  VDD  VDD sg13_lv_pmos w=0.3u l=0.5u  ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xs6  slowb slow  VSS  VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
 

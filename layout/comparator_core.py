@@ -333,10 +333,10 @@ REPLICA_N = [
     (10.54, 0.3,  0.13, 1, ["sfoot", "slow"],                             ["done"]),
     (12.10, 0.15, 0.50, 1, ["slowb", "VSS"],                              ["slow"]),
     (14.09, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],                      ["slowb", "clkdb"]),
-    (16.71, 4.0,  2.00, 4, ["VSS", "sfoot", "VSS", "sfoot", "VSS"],       ["nbias"] * 4),
+    (16.71, 3.0,  2.00, 3, ["VSS", "sfoot", "VSS", "sfoot"],              ["nbias"] * 3),
 ]
 REPLICA_PX = [
-    (6.60,  1.0, 0.13, 2, ["done", "VDD", "done"],        ["routm", "routp"]),
+    (6.60,  1.0, 0.13, 2, ["VDD", "done", "VDD"],        ["routm", "routp"]),
     (9.22,  0.3, 0.13, 1, ["slow", "VDD"],                ["done"]),
     (10.78, 0.3, 0.50, 1, ["slowb", "VDD"],               ["slow"]),
     (12.71, 1.2, 0.13, 2, ["clkdb", "VDD", "CLKD"],       ["slowb", "clkdb"]),
@@ -412,7 +412,7 @@ def latch_band(draw):
         for spec in specs:
             place_mirrored(rows, (*spec, None), side)
 
-    left, right = AXIS - 26.9, AXIS + 15.4
+    left, right = AXIS - 24.5, AXIS + 15.4
     vss = nrow.rail(left, right)
     vdd = prow.rail(AXIS - 15.0, AXIS + 14.2)
     return nrow, prow, vss, vdd
@@ -600,7 +600,7 @@ def supplies(draw, rails, vss, vdd):
         stack(draw, x, high)
         draw.wire(METAL4, x, low, x, high)
     for x, low, high in ((16.0, rails["load_b"], rails["load_a"]),
-                         (12.74, rails["load_a"], vdd)):
+                         (13.27, rails["load_a"], vdd)):
         stack(draw, x, low)
         stack(draw, x, high)
         draw.wire(METAL4, x, low, x, high)
