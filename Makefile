@@ -129,6 +129,19 @@ plots: layout build/rtl/controller.vvp
 	    --run $(PLOTS)/regulation --label "regulation bench, typ, 300 uA, last 2 us"
 
 # ---------------------------------------------------------------------------
+# Shortest clock high time
+# ---------------------------------------------------------------------------
+# CLKD rises only while GCLK is high, so the pin tables give a minimum CLK
+# high time from the extracted CLKD at slow. This run holds the slow corner's
+# full-load regulation at that high time: the flat top of 5.5 ns with its
+# 0.5 ns edges is 6 ns wide at half VDD.
+CLK_HIGH ?= 5.5e-9
+
+.PHONY: clock-high
+clock-high: build
+	$(SIM) regulation --corner slow --at iload=500e-6 --at vddio=2.7 --at clk_high=$(CLK_HIGH) --out build/clock_high
+
+# ---------------------------------------------------------------------------
 # Model records
 # ---------------------------------------------------------------------------
 # The model's efficiency over pad supply and load at each corner and its

@@ -58,7 +58,7 @@ VSS      ground
 VOUT     output     1.10 to 1.30 V  regulated rail, 0 to 500 uA, 1 nF outside the macro
 VREF     input      0.8 V           reference of the comparator
 IREF     input      1 uA            bias current into the macro, opened while EN is low
-CLK      input      VDD             40 MHz clock
+CLK      input      VDD             40 MHz clock, high for at least 6 ns
 EN       input      VDD             enable, asynchronous, active high
 READY    output     VDD             VOUT has reached regulation after wake-up
 =======  =========  ==============  ====================================================
@@ -71,6 +71,13 @@ monitor, so with EN high during a slow pad-supply ramp READY rises as soon as
 the stage can lift VOUT past the check point, near 2.4 V of VDDIO, where a
 load step can take VOUT out of the window (section 5.5). IREF may stay on in
 shutdown, since a switch at the pin opens its path while EN is low.
+
+The comparator's delayed clock CLKD rises only while GCLK is high, so CLK
+must be high for at least 6 ns at half VDD. The extracted core brings CLKD
+4.12 ns after the edge at the slow corner (section 6), and the remaining
+1.9 ns is margin. A regulation run at the slow corner, 2.7 V and 500 uA with
+that high time (``make clock-high``, run build/clock_high, extracted core)
+holds VOUT between 1.1851 and 1.2040 V.
 
 3. Operating conditions
 =======================
@@ -88,6 +95,7 @@ Output capacitor                      1                 nF
 Reference VREF                        0.8               V
 Bias current IREF                     1                 uA
 Clock CLK                             40                MHz
+Clock high time              6                          ns
 ===========================  =======  =======  =======  =====
 
 The output capacitor is placed outside the macro, and EN must be held low

@@ -289,3 +289,120 @@ extracted core, so the comparison counts it twice. At the fast corner, where the
 offset is not specified, the core's bound of -19.6 to -0.2 mV gives -33.4 to
 +4.2 mV at VOUT with the divider, still inside the lower margin.
 
+
+4. Review of the built specification and of the later plan
+==========================================================
+
+The built specification was read as netlists, waveforms and model runs, and
+the plan for the bottom plate, the interleaved mode and the drawn stage was
+checked by hand from the kit's model cards and the measured figures. The
+findings are listed below. P1 to P4 concern later work, and the issues that
+build it name the rows that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The efficiency was averaged from the first to the last PHASE edge of
+       either direction. Only entries into phase A draw from VDDIO, so an odd
+       number of intervals counted half an entry too many or too few. The
+       fast run read 62.07 % where whole cycles give 63.35 %. The quiescent
+       average over one trip period read the VDDIO share as 0 or twice its
+       mean.
+     - serious
+     - Both averages and the model's records bench run over whole cycles,
+       from one PHASE edge to the last edge of the same direction, and a
+       record without a whole cycle is an error. The quiescent deck waits
+       for three edges.
+     - tests/test_measure.py and tests/test_model_bench.py (odd and even
+       interval counts, records starting in either phase, 450 pC drawn at
+       each phase A entry, a half cycle refused). Rows efficiency and
+       quiescent. Datasheet section 5.3.
+   * - D2
+     - Typical, EN high, VDDIO ramping from 0 to 3.3 V in 100 us, 300 uA.
+       READY rises with VDDIO near 2.4 V and VOUT near 1.12 V, and a 500 uA
+       step then takes VOUT to about 1.11 V (model).
+     - serious
+     - EN is held low until VDDIO is within its range, as the README and the
+       datasheet now require. A VDDIO-good condition on READY and RUN comes
+       with the interleaved mode.
+     - Model record of the ramp in ``make records`` (datasheet section 5.5,
+       model/records/vddio_ramp_typ.csv).
+   * - D3
+     - Fast, 3.6 V, wake-up from VOUT = 0. BOT reaches -1.06 V with G4 at
+       3.6 V, so S4 sees 4.66 V gate to drain, not the 4.24 V stated, and S2's
+       gate is 1.06 V above BOT, so S2 conducts backwards during the dump. The
+       wake-up and late-supply decks saved no gate or plate node.
+     - serious
+     - Every whole-circuit deck (regulation, wakeup, late_supply, restart)
+       saves BOT, TOP and the four gates and prints the lowest BOT, S2's
+       reverse gate drive and the largest gate and drain voltages. The
+       bottom plate itself is repaired by the bottom-plate issue.
+     - Stress figures of every whole-circuit bench (datasheet section 7).
+       Row bot_undershoot_fast_min, pending.
+   * - D4
+     - The comparator core's layout script placed every device apart and
+       routed each net through computed channels and columns. Its 259.4 fF
+       of wiring took GCLK to CLKD from 3.06 to 7.12 ns at the slow corner
+       and added about 3 uA.
+     - serious
+     - The core is redrawn by a script that places each device group at
+       written coordinates and draws its straps net by net (doc/failures.rst
+       section 5).
+     - Configuration comparator_core (DRC, LVS, extraction, offset).
+       Project rows clkd_delay_slow and clkd_margin (bench latch_delay,
+       extracted).
+   * - P1
+     - Fast, 3.6 V, near regulation, today's S4. A dump limited to
+       0.25 V/R4 carries at most 5.7 to 6.9 mA and cannot move 66 pC within
+       the clock.
+     - serious
+     - S4 about doubled, the gate budget stated as 1.2 pF at fast, and the
+       dump limit required before READY (bottom-plate issue).
+     - Planned: bot_undershoot rows at typ, slow and fast, the lowest BOT in
+       regulation at fast and at slow with 3.6 V, and the gate charge in the
+       crossings run.
+   * - P2
+     - A drive fixed above VOUT moves with S3's body effect, 11.8 mA at
+       VOUT = 0.2 V against 6.9 mA at 1.2 V. A replica fed with 2 uA cannot
+       hold G3 against S3's Miller current.
+     - serious
+     - The limit's spread between VOUT = 0.2 and 1.2 V is counted in its
+       budget, and a G3 holder of 3 kohm or less is biased only around each
+       A to B transition (bottom-plate issue).
+     - Planned: the bottom-plate rows from VOUT = 0 and near regulation, and
+       the efficiency and quiescent rows.
+   * - P3
+     - Interleaved mode, slow with 3.6 V, 500 uA. Each half carries half the
+       dump current, a third of the trips are missed and the ripple exceeds
+       the single mode's.
+     - serious
+     - A trip right after a half move moves the other half, and only a third
+       trip in a row moves both. The redrawn core lands first.
+     - Planned: the interleaved ripple row at fast and regulation row at
+       slow, and the logic bench of the move rule.
+   * - P4
+     - Every new row at three corners would add about 30 whole-circuit runs,
+       38 to 49 minutes on 8 cores.
+     - serious
+     - New rows run at their binding corner in CI and at the other corners
+       in make targets with recorded results.
+     - The CI time of each landing's note.
+
+The minor findings were repaired as follows. restart now runs until the first
+transition after EN returns, which comes at RESTART_FIRST us at the fast
+corner, and its window covers it. The bias_startup rows measure the 1 % band
+that they name (127 and 122 ns at slow, against 123 and 117 ns to 2 %). The
+minimum CLK high time is stated in the pin tables from the extracted CLKD at
+slow, and one regulation run at slow with that high time is recorded
+(``make clock-high``). The datasheet's stress section states that the level
+shifters' HV pull-downs use 0.45 um, as the kit's own level shifter does.
+The first closure from VOUT = 0 at fast (about 64 mA), the CLKD growth per fF
+of the margin node and the controller's flip-flop count with MODE belong to
+the later issues.

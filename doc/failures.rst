@@ -165,6 +165,30 @@ and the fix now in the sources. They are grouped by block.
    point (402 to 226 s at typ), quiescent by 0.12 uA (632 to 459 s) and
    shutdown by 0.002 uA.
 
+4.7 Half a cycle in the supply averages
+   The efficiency was averaged from the first to the last PHASE edge after
+   the start, of either direction. Only an entry into phase A draws charge
+   from VDDIO, so a window with an odd number of intervals counted half an
+   entry too many or too few. The fast run at 3.0 V and 500 uA read 62.07 %
+   where whole cycles give 63.35 %, and the quiescent average over one trip
+   period read the pad supply's share as 0 or twice its mean. Both averages,
+   and the model's records bench, now run from one PHASE edge to the last
+   edge of the same direction, and a record without a whole cycle is an
+   error. The quiescent run now holds one whole cycle (about 23 us), which
+   took its deck from 466 to 824 s at typ. Capping its step at 0.25 ns
+   brought it to 550 s and moved the figure by 0.06 %; a cap of 0.5 ns
+   moved one trip by a clock and was not kept. At typ the stage repeats a
+   pattern of three cycles, and the 22 cycles of the efficiency window hold
+   a third of one more, so that figure still carries about 0.2 of a point.
+
+4.8 A restart that never closed the stage
+   The restart bench ended 2.5 us after EN returned. At no load VOUT falls
+   from 1.265 V only through the divider's 4 uA, so the first transition
+   after the restart comes about 13 us later, and the bench never saw the
+   closure that its row is about. The deck now stops 0.2 us after the first
+   PHASE transition that follows EN, with its window from 0.9 us to the end.
+   Its no-load run grew from 112 to 498 s at fast.
+
 5. Comparator core layout
 =========================
 
@@ -186,6 +210,41 @@ and the fix now in the sources. They are grouped by block.
    offset of -8.5 mV and a 3 sigma bound of -17.9 mV at the slow corner,
    outside 15 mV. The packed routing of 5.1 shortened both, and the bound
    came to -12.2 and +8.9 mV before the latch change of 2.6.
+
+
+5.3 Channel router against hand placement
+   The core was redrawn by a script that places each device group at
+   written coordinates and straps each net by hand. Each step below was
+   extracted and run through latch_delay at slow (DEC and CLKD in ns).
+
+   ===========================================  ==========  =========  ===========
+   Layout                                       Wiring fF   Area um2   DEC / CLKD
+   ===========================================  ==========  =========  ===========
+   channel router (30cada3 and 9fd7c86)         259.4       2651       3.44 / 7.12
+   first hand-placed rows                       170.5       2229       4.02 / 8.16
+   compact latch cores, inputs on Metal5        135.1       1852       3.28 / 6.20
+   OUT and OUTREF apart, tail tracks spread     130.0
+   enable line apart from its inverter          130.6                  2.98 / 6.56
+   margin stage on four units, no delay cap     130.7                  3.00 / 4.18
+   GCLK on the lowest latch track               129.5                  2.88 / 4.00
+   three units, shared drain at the NAND        127.8       1800       2.88 / 4.12
+   WIRING_ROW
+   ===========================================  ==========  =========  ===========
+
+   Spreading the latch tracks, gate bars on the finger ends (which broke
+   DRC) and minimum via pads gained 3 fF at most and were not kept. The
+   budget of 120 fF WIRING_SENTENCE
+
+5.4 Margin delay against the lighter wiring
+   With the wiring of the hand-drawn core, CLKD still came 6.56 ns after the
+   edge at slow, because the starved stage moves by about 150 ps per fF on
+   its output, ten times the estimate of the plan. The stage's delay cap was
+   removed first (5.39 ns). Four bias units in the foot gave 3.82 ns but left
+   CLKD only 0.94 ns after DEC, so the foot now takes three units. The
+   extracted core then keeps CLKD 1.24 ns after DEC at slow. The schematic
+   without wire loads gives only 0.54 to 0.68 ns, so the margin rests on the
+   extracted 3.4 fF of the starved node, and the schematic alone is no
+   longer a timing reference for the controller.
 
 
 6. Model and controller

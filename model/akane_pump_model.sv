@@ -39,8 +39,8 @@ module akane_pump_model (
   real vout_check      = 1.1296;     // the same with CHECK high
   real r_divider       = 287.7e3;
   real offset          = -5.84e-3;   // V at FB, DEC high below VREF + offset
-  real t_decide        = 1.10;       // ns, GCLK to DEC
-  real t_clkd          = 5.46;       // ns, GCLK to CLKD
+  real t_decide        = 0.74;       // ns, GCLK to DEC
+  real t_clkd          = 2.74;       // ns, GCLK to CLKD
   real t_logic         = 0.3;        // ns, CLKD to PHASE and RUN at the driver
   real t_open_ab       = 1.50;       // ns, PHASE edge to the old pair open
   real t_close_ab      = 4.61;       // ns, PHASE edge to the new pair closed
@@ -49,7 +49,7 @@ module akane_pump_model (
   real q_drive_a       = 2.39e-12;   // C from VDDIO per transition into A
   real q_drive_b       = 4.25e-12;   // C from VDDIO per transition into B
   real q_drive_vdd     = 0.020e-12;  // C from VDD per transition
-  real i_core          = 15.8e-6;    // A from VDD, comparator core at 40 MHz
+  real i_core          = 14.55e-6;   // A from VDD, comparator core at 40 MHz
   real i_controller    = 3.82e-6;    // A from VDD, controller and clock gate
   real vddio_min       = 2.0;        // V, drivers stop below it
   real iref_min        = 0.5e-6;     // A, bias stops below it
