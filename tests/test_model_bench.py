@@ -132,3 +132,16 @@ def test_inner_nets_of_an_extracted_cell(tmp_path):
     netlist.write_text(".subckt comparator_core DEC\nX0 DEC xlatch_decb VSS VSS sg13_lv_nmos\n.ends\n")
     lines = model_bench.flattened([".ic v(xdut.xlatch.decb)=0", ".ic v(xstage.top)=1"], netlist)
     assert lines == [".ic v(xdut.xlatch_decb)=0", ".ic v(xstage.top)=1"]
+
+
+# ---------------------------------------------------------------------------
+# Record bins
+# ---------------------------------------------------------------------------
+
+def test_bins_cover_every_sample_once():
+    time_axis = [0.0, 10e-9, 20e-9, 60e-9, 61e-9, 200e-9]
+    assert list(model_bench.bins(time_axis, 50e-9)) == [(0, 3), (3, 5), (5, 6)]
+
+
+def test_bins_of_an_empty_record():
+    assert list(model_bench.bins([], 50e-9)) == []

@@ -324,21 +324,26 @@ def records(header, netlist, folder, pool):
     ready_at = ready_time(columns)
     low, high = measure.extremes(time_axis, vout, ready_at, time_axis[-1])
     figures.update({"load_step_vout_min": low, "load_step_vout_max": high})
-    bin_width = 50e-9
     with open(folder / "load_step.csv", "w") as table:
         table.write("time_us,iload_ua,vout_min_v,vout_max_v\n")
-        start = 0
-        while start < len(time_axis):
-            edge = time_axis[start] + bin_width
-            stop = start
-            while stop < len(time_axis) and time_axis[stop] < edge:
-                stop += 1
+        for start, stop in bins(time_axis, 50e-9):
             window = vout[start:stop]
             table.write(f"{time_axis[start] * 1e6:.4f},{load[start] * 1e6:.4g},{min(window):.5f},{max(window):.5f}\n")
-            start = stop
 
     figures.update(supply_ramp(folder, base))
     return figures
+
+
+def bins(time_axis, width):
+    """Index ranges of consecutive bins, each starting at a sample and
+    holding the samples less than width after it."""
+    start = 0
+    while start < len(time_axis):
+        stop = start
+        while stop < len(time_axis) and time_axis[stop] < time_axis[start] + width:
+            stop += 1
+        yield start, stop
+        start = stop
 
 
 def supply_ramp(folder, base):
@@ -357,19 +362,13 @@ def supply_ramp(folder, base):
     if not stepped:
         raise BenchError("the 500 uA step never came")
     low, _ = measure.extremes(time_axis, vout, stepped[0], time_axis[-1])
-    bin_width = 250e-9
+    ready = measure.column(columns, "ready")
     with open(folder / "vddio_ramp.csv", "w") as table:
         table.write("time_us,vddio_v,iload_ua,ready,vout_min_v,vout_max_v\n")
-        start = 0
-        while start < len(time_axis):
-            edge = time_axis[start] + bin_width
-            stop = start
-            while stop < len(time_axis) and time_axis[stop] < edge:
-                stop += 1
+        for start, stop in bins(time_axis, 250e-9):
             window = vout[start:stop]
             table.write(f"{time_axis[start] * 1e6:.3f},{vddio[start]:.4f},{load[start] * 1e6:.4g},"
-                        f"{max(measure.column(columns, 'ready')[start:stop]):.0f},{min(window):.5f},{max(window):.5f}\n")
-            start = stop
+                        f"{max(ready[start:stop]):.0f},{min(window):.5f},{max(window):.5f}\n")
     return {"ramp_ready_us": ready_at * 1e6,
             "ramp_vddio_at_ready": measure.interpolate(time_axis, vddio, ready_at),
             "ramp_vout_at_ready": measure.interpolate(time_axis, vout, ready_at),
