@@ -343,14 +343,14 @@ REPLICA_PX = [
 ]
 
 # Channel tracks above the NMOS row. The two halves share a height where they stay apart,
-# the latch outputs run a track apart, and GCLK runs lowest, where it only crosses them.
+# the latch outputs run a track apart, and GCLK runs highest, next to its four PMOS gates.
 LATCH_TRACKS = {
-    "GCLK":  2.0, "DEC":   2.0, "sfoot": 2.0,
+    "outp":  2.0, "routp": 2.0, "sfoot": 2.0,
     "dp":    2.5, "dn":    2.5, "outpb": 2.5, "rdp":  2.5, "rdn": 2.5, "ncas": 2.5,
     "done":  2.5, "slowb": 2.5,
     "outm":  3.0, "decb":  3.0, "routm": 3.0, "slow": 3.0, "CLKD": 3.0,
-    "outmb": 3.5, "clkdb": 3.5,
-    "outp":  4.0, "routp": 4.0,
+    "DEC":   3.5, "clkdb": 3.5,
+    "GCLK":  4.0, "outmb": 4.0,
 }
 # gate pins fed from below on Metal5
 FED = {"out": 5.06, "outref": 2.24, "ncas": -2.24, "nbias": -16.31}
@@ -410,7 +410,12 @@ def latch_band(draw):
     for rows, specs, side in ((nrow, LATCH_N, 1), (prow, LATCH_PX, 1),
                               (nrow, REPLICA_N, -1), (prow, REPLICA_PX, -1)):
         for spec in specs:
-            place_mirrored(rows, (*spec, None), side)
+            d, w, l, ng, strips, gates = spec
+            # two gate nets get their contacts at opposite ends, both beyond the active
+            contacts = None
+            if len(set(gates)) == 2:
+                contacts = {gates[0]: -SIDE, gates[1]: rows.width(w, l, ng) + SIDE}
+            place_mirrored(rows, (*spec, contacts), side)
 
     left, right = AXIS - 24.5, AXIS + 15.4
     vss = nrow.rail(left, right)
