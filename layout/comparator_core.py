@@ -344,9 +344,11 @@ REPLICA_PX = [
 
 # Channel tracks above the NMOS row. The two halves share a height where they stay apart,
 # the latch outputs run a track apart, and GCLK runs highest, next to its four PMOS gates.
+# sfoot and ncas join NMOS pins alone and run lowest, ncas through its column's gate pin.
 LATCH_TRACKS = {
-    "outp":  2.0, "routp": 2.0, "sfoot": 2.0,
-    "dp":    2.5, "dn":    2.5, "outpb": 2.5, "rdp":  2.5, "rdn": 2.5, "ncas": 2.5,
+    "sfoot": 1.0, "ncas":  0.91,
+    "outp":  2.0, "routp": 2.0,
+    "dp":    2.5, "dn":    2.5, "outpb": 2.5, "rdp":  2.5, "rdn": 2.5,
     "done":  2.5, "slowb": 2.5,
     "outm":  3.0, "decb":  3.0, "routm": 3.0, "slow": 3.0, "CLKD": 3.0,
     "DEC":   3.5, "clkdb": 3.5,
