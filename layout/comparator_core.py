@@ -345,14 +345,15 @@ REPLICA_PX = [
 # Channel tracks above the NMOS row. The two halves share a height where they stay apart,
 # the latch outputs run a track apart, and GCLK runs highest, next to its four PMOS gates.
 # sfoot and ncas join NMOS pins alone and run lowest, ncas through its column's gate pin.
+# The others spread over the whole channel, 0.6 um or more apart, to cut their coupling.
 LATCH_TRACKS = {
-    "sfoot": 1.0, "ncas":  0.91,
-    "outp":  2.0, "routp": 2.0,
-    "dp":    2.5, "dn":    2.5, "outpb": 2.5, "rdp":  2.5, "rdn": 2.5,
-    "done":  2.5, "slowb": 2.5,
-    "outm":  3.0, "decb":  3.0, "routm": 3.0, "slow": 3.0, "CLKD": 3.0,
-    "DEC":   3.5, "clkdb": 3.5,
-    "GCLK":  4.0, "outmb": 4.0,
+    "sfoot": 1.0,  "ncas":  0.91,
+    "outp":  1.5,  "routp": 1.5,
+    "dp":    2.15, "dn":    2.15, "outpb": 2.15, "rdp":  2.15, "rdn": 2.15,
+    "done":  2.15, "slowb": 2.15,
+    "outm":  2.8,  "decb":  2.8,  "routm": 2.8,  "slow": 2.8,  "CLKD": 2.8,
+    "DEC":   3.4,  "clkdb": 3.4,
+    "GCLK":  4.0,  "outmb": 4.0,
 }
 # gate pins fed from below on Metal5
 FED = {"out": 5.06, "outref": 2.24, "ncas": -2.24, "nbias": -16.31}
