@@ -477,11 +477,13 @@ BIAS_P = [
 ]
 
 # Long tracks in the tail channel sit 0.75 um apart, EN and NCAS not side by side, and
-# OUT and OUTREF never side by side.
+# OUT and OUTREF never side by side. The pair and load channels reach down over the devices
+# of their lower row, whose pins carry no Metal3, and the nets climbing from the bias row
+# run lowest in the load channel.
 TAIL_TRACKS = {"nbias": 3.6, "tailc": 4.35, "refc": 5.1, "iin": 5.85, "ncas": 6.6, "IREF": 7.35,
                "enb": 7.35, "EN": 8.1}
-PAIR_TRACKS = {"FB": 15.95, "out": 16.45, "tail": 16.95, "outref": 17.45, "VREF": 17.95}
-LOAD_TRACKS = {"out": 26.6, "pgate": 27.1, "outref": 27.6, "ncas": 28.1, "enb": 28.6, "EN": 29.1}
+PAIR_TRACKS = {"FB": 15.0, "out": 15.75, "tail": 16.5, "outref": 17.25, "VREF": 18.0}
+LOAD_TRACKS = {"pgate": 25.2, "enb": 26.0, "out": 26.8, "EN": 27.55, "outref": 28.35, "ncas": 29.15}
 
 RES_X    = 24.22  # resistor's iin end, under the iin pins
 EN_X     = 9.80
