@@ -248,6 +248,9 @@ def track(draw, y, pins, ends=()):
         return
     for pin in pins:
         draw.wire(pin.layer, pin.x, pin.y, pin.x, y)
+        if abs(pin.y - y) < 0.3:
+            # a short drop keeps the Metal2 area rule with a full pad at its far via
+            draw.square(pin.layer, pin.x, y, PAD)
         draw.square(VIA2 if pin.layer == METAL2 else VIA3, pin.x, y, CUT)
         xs.append(pin.x)
     # at least 0.45 um between the end vias, for the Metal3 area rule
@@ -344,14 +347,14 @@ REPLICA_PX = [
 
 # Channel tracks above the NMOS row. The two halves share a height where they stay apart,
 # the latch outputs run a track apart, and GCLK runs highest, next to its four PMOS gates.
-# sfoot and ncas join NMOS pins alone and run lowest, ncas through its column's gate pin.
-# The others spread over the whole channel, 0.6 um or more apart, to cut their coupling.
+# done and outpb run lowest, outward of the column pads, sfoot and ncas join NMOS pins
+# alone, ncas through its column's gate pin, and the others spread 0.6 um or more apart.
 LATCH_TRACKS = {
+    "done":  0.6,  "outpb": 0.6,
     "sfoot": 1.0,  "ncas":  0.91,
     "outp":  1.5,  "routp": 1.5,
-    "dp":    2.15, "dn":    2.15, "outpb": 2.15, "rdp":  2.15, "rdn": 2.15,
-    "done":  2.15, "slowb": 2.15,
-    "outm":  2.8,  "decb":  2.8,  "routm": 2.8,  "slow": 2.8,  "CLKD": 2.8,
+    "dp":    2.15, "dn":    2.15, "rdp":   2.15, "rdn":  2.15, "slowb": 2.15,
+    "outm":  2.8,  "decb":  2.8,  "routm": 2.8,  "slow": 2.8,  "CLKD":  2.8,
     "DEC":   3.4,  "clkdb": 3.4,
     "GCLK":  4.0,  "outmb": 4.0,
 }
