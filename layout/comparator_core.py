@@ -330,13 +330,14 @@ LATCH_PX = [
 ]
 
 # done gate, margin delay and output buffer, outward of the replica on the left
-# The starved stage's current source goes last, as wiring on its foot node costs no delay.
+# The starved stage's current source goes last, as wiring on its foot node costs no delay,
+# with a drain strip at its inner end.
 REPLICA_N = [
     (7.92,  1.0,  0.13, 2, ["done", None, "VSS"],                         ["routm", "routp"]),
     (10.54, 0.3,  0.13, 1, ["sfoot", "slow"],                             ["done"]),
     (12.10, 0.15, 0.50, 1, ["slowb", "VSS"],                              ["slow"]),
     (14.09, 0.6,  0.13, 2, ["clkdb", "VSS", "CLKD"],                      ["slowb", "clkdb"]),
-    (16.71, 3.0,  2.00, 3, ["VSS", "sfoot", "VSS", "sfoot"],              ["nbias"] * 3),
+    (16.71, 3.0,  2.00, 3, ["sfoot", "VSS", "sfoot", "VSS"],              ["nbias"] * 3),
 ]
 REPLICA_PX = [
     (6.60,  1.0, 0.13, 2, ["VDD", "done", "VDD"],        ["routm", "routp"]),
