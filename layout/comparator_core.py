@@ -146,7 +146,7 @@ class Row:
         return shapes(self.cell(w, l, ng), ACTIVE)[0].width()
 
     def add(self, x, w, l, ng, strips, gates, flip=False, pin_y=None, contact_at=None,
-            beyond=(), gate_pins=True):
+            beyond=(), gate_pins=True, bar=GATE_Y):
         """A PCell with its active's left edge at x; strips and gates listed left to right,
         or right to left with flip, which also puts the first gate's contact on the right."""
         draw = self.draw
@@ -183,7 +183,7 @@ class Row:
             chosen = [finger[k] for k, gate in enumerate(gates) if gate == net]
             if not gate_pins:
                 # a bar joined to a neighbour's, without its own contact
-                level = height + GATE_Y
+                level = height + bar
                 self.box(POLY, chosen[0][0], level - BAR / 2, chosen[-1][1], level + BAR / 2)
                 for left, right in chosen:
                     self.box(POLY, left, height + reach - 0.01, right, level)
@@ -193,7 +193,7 @@ class Row:
             contact_x = x - SIDE if left_side else x + width + SIDE
             if contact_at and net in contact_at:
                 contact_x = x + contact_at[net]
-            level = height + GATE_Y if far else -GATE_Y
+            level = height + bar if far else -GATE_Y
             span_left = min(contact_x - BAR / 2, chosen[0][0])
             span_right = max(contact_x + BAR / 2, chosen[-1][1])
             self.box(POLY, span_left, level - BAR / 2, span_right, level + BAR / 2)
@@ -443,7 +443,9 @@ LOAD_B   = 24.22  # mirror load BAAB, facing up
 LOAD_A   = 31.50  # mirror load ABBA, facing down
 
 # Eight tail units share their sources, four each side of the reference unit, and
-# one gate bar with its contact at the left.
+# one gate bar. The bar runs on the fingers' ends, clear of the dummies, with its contact
+# over the first unit.
+TAIL_BAR = 0.33
 TAIL_L = (6.20,  6.0, 2.0, 6, ["VSS", "VSS", "tailc", "VSS", "tailc", "VSS", "refc"],
           ["VSS", "nbias", "nbias", "nbias", "nbias", "nbias"])
 TAIL_R = (21.60, 5.0, 2.0, 5, ["VSS", "tailc", "VSS", "tailc", "VSS", "VSS"],
@@ -498,8 +500,8 @@ def preamp_band(draw):
     rows = {}
     rows["tail"] = tail = Row(draw, TAIL_Y, 1, "n")
     for (x, w, l, ng, strips, gates), pins in ((TAIL_L, True), (TAIL_R, False)):
-        tail.add(x, w, l, ng, strips, gates, gate_pins=pins)
-    level = TAIL_Y + 1.0 + GATE_Y
+        tail.add(x, w, l, ng, strips, gates, gate_pins=pins, bar=TAIL_BAR, contact_at={"nbias": 3.72})
+    level = TAIL_Y + 1.0 + TAIL_BAR
     draw.box(POLY, TAIL_L[0] + 14.0, level - BAR / 2, TAIL_R[0] + 0.5, level + BAR / 2)
 
     rows["bias"] = bias = Row(draw, BIAS_Y, -1, "n")
