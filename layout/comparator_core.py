@@ -445,7 +445,8 @@ LOAD_A   = 31.50  # mirror load ABBA, facing down
 # Eight tail units share their sources, four each side of the reference unit, and
 # one gate bar. The bar runs on the fingers' ends, clear of the dummies, with its contact
 # over the first unit.
-TAIL_BAR = 0.33
+TAIL_BAR     = 0.33   # bar centre beyond the active, where it meets the fingers' ends
+TAIL_CONTACT = 3.72   # contact over the first unit's finger
 TAIL_L = (6.20,  6.0, 2.0, 6, ["VSS", "VSS", "tailc", "VSS", "tailc", "VSS", "refc"],
           ["VSS", "nbias", "nbias", "nbias", "nbias", "nbias"])
 TAIL_R = (21.60, 5.0, 2.0, 5, ["VSS", "tailc", "VSS", "tailc", "VSS", "VSS"],
@@ -500,7 +501,8 @@ def preamp_band(draw):
     rows = {}
     rows["tail"] = tail = Row(draw, TAIL_Y, 1, "n")
     for (x, w, l, ng, strips, gates), pins in ((TAIL_L, True), (TAIL_R, False)):
-        tail.add(x, w, l, ng, strips, gates, gate_pins=pins, bar=TAIL_BAR, contact_at={"nbias": 3.72})
+        tail.add(x, w, l, ng, strips, gates, gate_pins=pins, bar=TAIL_BAR,
+                 contact_at={"nbias": TAIL_CONTACT})
     level = TAIL_Y + 1.0 + TAIL_BAR
     draw.box(POLY, TAIL_L[0] + 14.0, level - BAR / 2, TAIL_R[0] + 0.5, level + BAR / 2)
 
