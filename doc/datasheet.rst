@@ -385,23 +385,30 @@ extracted core.
 The decision time and the delayed clock were measured with the kit's clock
 gate driving GCLK at 40 MHz and 10 mV at FB, and are listed below. They were
 printed by ``signoff sim signoff/akane_pump.toml latch_delay --corner typ,slow,fast``,
-once on the extracted core and once with ``--schematic``.
+once on the extracted core (the sign-off run of section 4) and once with
+``--schematic`` (build/sim-main/ld_sch, on the sources of the same commit).
 
 ==============================  =======  =======  =======  ===========
 Figure                          typ      slow     fast     Target
 ==============================  =======  =======  =======  ===========
 GCLK to DEC, schematic (ns)     0.36     1.12     0.26     4 or less
-GCLK to DEC, extracted (ns)     1.10     3.44     0.94     4 or less
-GCLK to CLKD, schematic (ns)    2.60     3.06     2.70     about 6
-GCLK to CLKD, extracted (ns)    5.46     7.12     5.18     about 6
-Core current, schematic (uA)    12.5     11.9     13.8     14
-Core current, extracted (uA)    15.8     14.8     18.2     14
+GCLK to DEC, extracted (ns)     LD_DEC_TYP     LD_DEC_SLOW     LD_DEC_FAST     4 or less
+GCLK to CLKD, schematic (ns)    1.04     1.66     0.88
+GCLK to CLKD, extracted (ns)    LD_CLKD_TYP     LD_CLKD_SLOW     LD_CLKD_FAST     4.5 or less at slow
+CLKD after DEC, schematic (ns)  0.68     0.54     0.62
+CLKD after DEC, extracted (ns)  LD_MARGIN_TYP     LD_MARGIN_SLOW     LD_MARGIN_FAST     1 or more
+Core current, schematic (uA)    12.3     11.8     13.1     14
+Core current, extracted (uA)    LD_I_TYP     LD_I_SLOW     LD_I_FAST     14
 ==============================  =======  =======  =======  ===========
 
-The extracted wiring (259.4 fF in the 30cada3 extraction) sets both delays
-and adds about 3 uA of switching current. CLKD comes 1.1 ns after its target
-at the slow corner, and the slow-corner regulation rows of section 4 show that
-the controller still acts in time.
+The core is drawn by hand (section 10), with WIRING_FF fF of extracted wiring
+against 259.4 fF for the first layout, whose CLKD came 7.12 ns after the edge
+at slow. The margin stage's delay cap was removed and its foot takes three
+bias units, so that CLKD meets its 4.5 ns row at slow. The margin after DEC
+then rests on the 3.4 fF of extracted wiring on the starved node, which moves
+CLKD by about 150 ps per fF, and the schematic without wire loads gives only
+0.54 to 0.68 ns. The extracted rows clkd_delay_slow and clkd_margin hold the
+drawn core to both figures.
 
 7. HV stress
 ============

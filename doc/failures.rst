@@ -211,7 +211,6 @@ and the fix now in the sources. They are grouped by block.
    outside 15 mV. The packed routing of 5.1 shortened both, and the bound
    came to -12.2 and +8.9 mV before the latch change of 2.6.
 
-
 5.3 Channel router against hand placement
    The core was redrawn by a script that places each device group at
    written coordinates and straps each net by hand. Each step below was
@@ -228,12 +227,23 @@ and the fix now in the sources. They are grouped by block.
    margin stage on four units, no delay cap     130.7                  3.00 / 4.18
    GCLK on the lowest latch track               129.5                  2.88 / 4.00
    three units, shared drain at the NAND        127.8       1800       2.88 / 4.12
-   WIRING_ROW
+   both gate contacts beyond the active         125.0
+   bias tracks beside the NMOS row              123.4
+   latch tracks over the whole channel          121.8
+   pair and load tracks over their lower rows   120.3
+   done and outpb at the channel foot           119.9
+   tail gate bar on the finger ends             119.0       1800       2.54 / 3.82
    ===========================================  ==========  =========  ===========
 
-   Spreading the latch tracks, gate bars on the finger ends (which broke
-   DRC) and minimum via pads gained 3 fF at most and were not kept. The
-   budget of 120 fF WIRING_SENTENCE
+   The budget of 120 fF of wiring was missed by the first complete layout,
+   and met by the last row above (118.98 fF, 3.04 fF of it on the starved
+   node of the margin delay), with the same floorplan and devices. Tracks
+   laid apart from their neighbours and ending beside their pins did most
+   of it. Minimum via pads (3 fF, but they break the Metal2 and Metal3 area
+   rules), PMOS pins dropping on Metal2 (14.7 fF more coupling) and the bias
+   PMOS in a well of their own (no gain) were tried and not kept. The
+   extraction counts the 17 um rhigh body of the bias filter as a floating
+   net of 2.45 fF, which stays while the resistor does.
 
 5.4 Margin delay against the lighter wiring
    With the wiring of the hand-drawn core, CLKD still came 6.56 ns after the
@@ -241,10 +251,10 @@ and the fix now in the sources. They are grouped by block.
    its output, ten times the estimate of the plan. The stage's delay cap was
    removed first (5.39 ns). Four bias units in the foot gave 3.82 ns but left
    CLKD only 0.94 ns after DEC, so the foot now takes three units. The
-   extracted core then keeps CLKD 1.24 ns after DEC at slow. The schematic
-   without wire loads gives only 0.54 to 0.68 ns, so the margin rests on the
-   extracted 3.4 fF of the starved node, and the schematic alone is no
-   longer a timing reference for the controller.
+   final layout brings CLKD 3.82 ns after the edge and 1.28 ns after DEC at
+   slow. The schematic without wire loads gives only 0.54 to 0.68 ns after
+   DEC, so the margin rests on the extracted 3.0 fF of the starved node, and
+   the schematic alone is no longer a timing reference for the controller.
 
 
 6. Model and controller
