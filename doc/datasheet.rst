@@ -276,22 +276,31 @@ The model was checked against the transistor efficiency bench at 3.0 V and
 500 uA at each corner (model/records/efficiency_check.csv). The transistor
 figures are those of the efficiency row, from the same ``make records``
 (``signoff sim signoff/akane_pump.toml efficiency --corner typ,slow,fast --at vddio=3.0 --at iload=500e-6``,
-extracted core).
+extracted core). Both averages run over whole switching cycles, from one
+PHASE edge to the last edge of the same direction (doc/failures.rst 4.7).
 
 ========  ===========  =================  ==========
 Corner    Model (%)    Transistors (%)    Difference
 ========  ===========  =================  ==========
-typ       64.99        64.03              +0.96
-slow      64.79        63.61              +1.18
-fast      64.05        62.07              +1.99
+typ       65.07        64.07              +0.99
+slow      64.92        64.32              +0.60
+fast      64.77        63.74              +1.03
 ========  ===========  =================  ==========
 
-The model reads high by one to two points. It charges the controller at its
+The model reads high by 0.6 to 1.0 point. Before the averages were taken over
+whole cycles, the transistor figures at slow and fast counted part of a phase
+A entry too few, and the gap looked like one to two points. About 0.15 of
+a point of what is left is the controller, which the model charges at its
 idle current (3.8 uA at typ) where the transistor bench counts it at the
-activity of each run (5.7 uA at typ), and it has no crowbar current in the
-level shifters beyond their measured charge per transition. At no load and
-3.3 V the model draws 22.45 uA at typ from both rails, against 25.43 uA from
-the transistors (section 4).
+activity of each run (5.7 uA at typ), 2.2 uW of 936 uW. The model also has
+no crowbar current in the level shifters beyond their measured charge per
+transition, which was not measured apart. At typ the stage
+repeats a pattern of three cycles of unequal length, and the 23 cycles of
+the transistor window hold part of one more, which leaves about 0.2 of a
+point of uncertainty in that figure. The fast run stopped on a time step at
+trtol 7 and was repeated at trtol 1 (section 4.2). At no load and 3.3 V the
+model draws 20.44 uA at typ from both rails, against IQ_TYP uA from the
+transistors (section 4).
 
 5.4 Load step
 -------------
@@ -305,10 +314,10 @@ edges, then from 0 to 500 uA and back, over 240 us.
    bins. Model, from ``make records`` (build/records/model), with the records
    of every corner in model/records/load_step_*.csv.
 
-After READY, VOUT stays between 1.1752 and 1.2371 V at typ, 1.1797 and
-1.2107 V at slow (2.7 V) and 1.1692 and 1.2524 V at fast (3.6 V). The
+After READY, VOUT stays between 1.1833 and 1.2432 V at typ, 1.1841 and
+1.2134 V at slow (2.7 V) and 1.1819 and 1.2627 V at fast (3.6 V). The
 transistor bench load_step (0 to 500 uA and back with 10 ns edges) gives
-1.1681 to 1.2515 V at the fast corner (section 4).
+LS_FAST_MIN to LS_FAST_MAX V at the fast corner (section 4).
 
 5.5 Pad supply ramp with EN high
 --------------------------------
@@ -324,12 +333,14 @@ shows why EN must stay low until VDDIO is within its range (section 2).
    in model/records/vddio_ramp_typ.csv.
 
 The drivers start near 2 V of VDDIO, and the stage then lifts VOUT as fast as
-the pad supply allows. READY rises at RAMP_READY_US us, when the check point is
-first passed, with VDDIO at only RAMP_VDDIO V and VOUT at RAMP_VOUT V. A 2:1 stage
+the pad supply allows. READY rises at 73.6 us, when the check point is
+first passed, with VDDIO at only 2.43 V and VOUT at 1.129 V. A 2:1 stage
 at that pad supply has almost no headroom left, so the 500 uA step takes VOUT
-down to RAMP_VOUT_MIN V before VDDIO has risen far enough to hold it. The
+down to 1.115 V before VDDIO has risen far enough to hold it. The
 records bench prints the same four figures at every corner and pad supply
-of ``make records``.
+of ``make records``. READY comes with VDDIO between 2.41 and 2.45 V in every
+one of them, and the step's lowest VOUT is 1.1087 V, at slow with a ramp to
+2.7 V.
 
 6. Comparator
 =============
@@ -502,9 +513,10 @@ For a user this means the following.
 ========
 
 Only the comparator core is drawn. Its area is the outline of the layout that
-``make layout`` draws, 78.83 by 33.625 um, which the LVS step of
-``signoff run signoff/comparator_core.toml`` reports as 2650.7 um2 in the
-30cada3 sign-off. Every other block is an estimate from the devices of its
+``make layout`` draws, 39.90 by 45.11 um, which the LVS step of
+``signoff run signoff/comparator_core.toml`` reports as 1799.9 um2 in the
+sign-off run of section 4. The first layout of the core, which routed its
+nets through computed channels, took 2650.7 um2. Every other block is an estimate from the devices of its
 netlist, by the method given in the table. Box areas are the bounding boxes
 of the kit's PCells at the netlist's W, L and ng.
 
@@ -516,7 +528,7 @@ of the kit's PCells at the netlist's W, L and ng.
      - Area (um2)
      - Basis
    * - Comparator core (drawn)
-     - 2651
+     - 1800
      - measured outline of the drawn core (preamplifier, latch, bias mirror and CLKD delay)
    * - Flying capacitor CF
      - 36130
@@ -537,20 +549,22 @@ of the kit's PCells at the netlist's W, L and ng.
      - 3745
      - routed core of the controller's stock OpenROAD flow at 30 % utilisation, 1348 um2 of cells (79 cells), bench flow (``signoff sim signoff/akane_pump.toml flow``)
    * - Sum without the controller
-     - 49830
+     - 48979
      - estimated, without the spacing between blocks, power straps and pins
    * - Macro
-     - 53575
-     - the sum with the routed controller, about 0.054 mm2 before the spacing between blocks, power straps and pins; the flying capacitor takes two thirds of it
+     - 52724
+     - the sum with the routed controller, about 0.053 mm2 before the spacing between blocks, power straps and pins; the flying capacitor takes two thirds of it
 
 The drawn core is shown below.
 
 .. figure:: img/comparator_core_layout.png
 
    The comparator core as drawn by ``make layout`` and rendered by
-   ``make layout-png``, committed with 815286c. The layout script has not
-   changed since, so the 30cada3 sign-off checked and extracted the same
-   core.
+   ``make layout-png`` from the sources of the sign-off run of section 4.
+   The latch band with the replica latch mirrored beside it lies at the
+   top, the input pair and the mirror load in two-row common-centroid
+   groups (ABBA over BAAB) in the middle, and the bias mirror with the
+   tail units and the margin delay's foot at the bottom.
 
 11. Model
 =========

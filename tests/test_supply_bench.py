@@ -116,3 +116,19 @@ def test_a_deck_already_at_trtol_1_is_not_run_again(tmp_path):
     with pytest.raises(supply_bench.BenchError):
         supply_bench.retry_or_raise("shutdown", [line for line in BODY if "xtrtol" not in line], tmp_path, run)
     assert len(decks) == 1
+
+
+def test_a_child_that_stops_on_a_time_step_is_ended(tmp_path):
+    # The child reports the stop and would then wait for good, as ngspice
+    # can after a failed resume.
+    script = "print('doAnalyses: TRAN:  Timestep too small', flush=True); import time; time.sleep(600)"
+    code, _ = supply_bench.timed_run([sys.executable, "-c", script], tmp_path, tmp_path / "child.log")
+    assert code != 0
+    assert "Timestep too small" in (tmp_path / "child.log").read_text()
+
+
+def test_a_child_that_finishes_keeps_its_status(tmp_path):
+    code, cpu = supply_bench.timed_run([sys.executable, "-c", "print('done')"], tmp_path, tmp_path / "child.log")
+    assert code == 0
+    assert cpu >= 0
+    assert (tmp_path / "child.log").read_text() == "done\n"

@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,13 +83,34 @@ def corner_parameters(header):
     return [line for line in header.read_text().splitlines() if line.lower().startswith(".param")]
 
 
+TIME_STEP_STOP = re.compile(rb"timestep too small", re.I)
+
+
 def timed_run(command, folder, log_path):
     """Runs one child with its output in log_path, and returns its exit
     status and its own CPU seconds (user and system), which stay correct
-    while other children run beside it."""
+    while other children run beside it.
+
+    A child whose log reports a time-step stop is ended there. ngspice goes
+    on with the deck's control block after such a stop, and a later resume
+    can leave it waiting on its co-simulation for good."""
     with open(log_path, "w") as log:
         child = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
+        read = 0
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            start = max(read - 64, 0)
+            with open(log_path, "rb") as written:
+                written.seek(start)
+                tail = written.read()
+            read = start + len(tail)
+            if TIME_STEP_STOP.search(tail):
+                child.kill()
+                _, status, usage = os.wait4(child.pid, 0)
+                break
+            time.sleep(1)
         child.returncode = os.waitstatus_to_exitcode(status)
     return child.returncode, usage.ru_utime + usage.ru_stime
 
