@@ -403,16 +403,16 @@ once on the extracted core (the sign-off run of section 4) and once with
 Figure                          typ      slow     fast     Target
 ==============================  =======  =======  =======  ===========
 GCLK to DEC, schematic (ns)     0.36     1.12     0.26     4 or less
-GCLK to DEC, extracted (ns)     LD_DEC_TYP     LD_DEC_SLOW     LD_DEC_FAST     4 or less
+GCLK to DEC, extracted (ns)     0.74     2.88     0.50     4 or less
 GCLK to CLKD, schematic (ns)    1.04     1.66     0.88
-GCLK to CLKD, extracted (ns)    LD_CLKD_TYP     LD_CLKD_SLOW     LD_CLKD_FAST     4.5 or less at slow
+GCLK to CLKD, extracted (ns)    2.74     4.12     2.40     4.5 or less at slow
 CLKD after DEC, schematic (ns)  0.68     0.54     0.62
-CLKD after DEC, extracted (ns)  LD_MARGIN_TYP     LD_MARGIN_SLOW     LD_MARGIN_FAST     1 or more
+CLKD after DEC, extracted (ns)  2.00     1.24     1.90     1 or more
 Core current, schematic (uA)    12.3     11.8     13.1     14
-Core current, extracted (uA)    LD_I_TYP     LD_I_SLOW     LD_I_FAST     14
+Core current, extracted (uA)    14.6     13.8     16.1     14
 ==============================  =======  =======  =======  ===========
 
-The core is drawn by hand (section 10), with WIRING_FF fF of extracted wiring
+The core is drawn by hand (section 10), with 127.8 fF of extracted wiring
 against 259.4 fF for the first layout, whose CLKD came 7.12 ns after the edge
 at slow. The margin stage's delay cap was removed and its foot takes three
 bias units, so that CLKD meets its 4.5 ns row at slow. The margin after DEC

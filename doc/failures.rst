@@ -189,6 +189,29 @@ and the fix now in the sources. They are grouped by block.
    PHASE transition that follows EN, with its window from 0.9 us to the end.
    Its no-load run grew from 112 to 498 s at fast.
 
+4.9 Time-step stops with the lighter core
+   With the 118.98 fF core of 5.3, three whole-circuit runs of one sign-off
+   stopped with "Timestep too small" at a rising clock edge, about 60 ps
+   after CLK crosses half VDD: efficiency at fast (0.955 us), late_supply at
+   fast (4.16 us) and quiescent at typ (8.81 us). The efficiency stop
+   repeats exactly on a rerun of its deck, and the last step is an eighth of
+   ngspice's smallest, which is the cut it makes when Newton fails to
+   converge. Shunt resistors on every node, a gmin of 1e-11, more iterations
+   per time point (itl4 100), a smaller delmin or minbreak, a hysteresis
+   band on the input bridges, a plain current load and the removal of the
+   extracted core's floating net all stopped that deck at the same point.
+   At trtol 1 or reltol 1e-4 it ran through. The cause was not found. In an
+   earlier sign-off run the 127.8 fF core stopped once, in quiescent at
+   19.2 us, and every other run went through. After a stop in a resumed run
+   ngspice went on with the control block and then waited on its
+   co-simulation for good, so the quiescent run of the lighter core hung
+   until its process was ended. The supply benches now end a child as soon as its log reports a
+   time-step stop, and run a deck that stopped at trtol 7 once more at
+   trtol 1 (tests/test_supply_bench.py), printing the trtol that gave the
+   figures. The plain decks that signoff runs itself cannot be repeated
+   this way, so the core stays the 127.8 fF layout, with which every one of
+   them ran through.
+
 5. Comparator core layout
 =========================
 
@@ -235,25 +258,29 @@ and the fix now in the sources. They are grouped by block.
    tail gate bar on the finger ends             119.0       1800       2.54 / 3.82
    ===========================================  ==========  =========  ===========
 
-   The budget of 120 fF of wiring was missed by the first complete layout,
-   and met by the last row above (118.98 fF, 3.04 fF of it on the starved
-   node of the margin delay), with the same floorplan and devices. Tracks
-   laid apart from their neighbours and ending beside their pins did most
-   of it. Minimum via pads (3 fF, but they break the Metal2 and Metal3 area
-   rules), PMOS pins dropping on Metal2 (14.7 fF more coupling) and the bias
-   PMOS in a well of their own (no gain) were tried and not kept. The
-   extraction counts the 17 um rhigh body of the bias filter as a floating
-   net of 2.45 fF, which stays while the resistor does.
+   The budget of 120 fF of wiring was met by the last row (118.98 fF in the
+   sign-off's extraction, 3.04 fF of it on the starved node of the margin
+   delay), with the same floorplan and devices, by tracks laid apart from
+   their neighbours and ending beside their pins. That core passed its own
+   sign-off, but three whole-circuit runs with it stopped on a time step
+   (4.9), so the core in the sources is the 127.8 fF layout of the row
+   before, whose whole-circuit runs all ran through. The 120 fF budget is
+   therefore listed as missed in signoff/pending, with 127.8 fF as the best
+   figure of a core in use. Minimum via pads (3 fF, but they break the Metal2
+   and Metal3 area rules), PMOS pins dropping on Metal2 (14.7 fF more
+   coupling) and the bias PMOS in a well of their own (no gain) were tried
+   and not kept. The extraction counts the 17 um rhigh body of the bias
+   filter as a floating net of 2.45 fF, which stays while the resistor does.
 
 5.4 Margin delay against the lighter wiring
    With the wiring of the hand-drawn core, CLKD still came 6.56 ns after the
    edge at slow, because the starved stage moves by about 150 ps per fF on
    its output, ten times the estimate of the plan. The stage's delay cap was
    removed first (5.39 ns). Four bias units in the foot gave 3.82 ns but left
-   CLKD only 0.94 ns after DEC, so the foot now takes three units. The
-   final layout brings CLKD 3.82 ns after the edge and 1.28 ns after DEC at
-   slow. The schematic without wire loads gives only 0.54 to 0.68 ns after
-   DEC, so the margin rests on the extracted 3.0 fF of the starved node, and
+   CLKD only 0.94 ns after DEC, so the foot now takes three units. The core
+   in the sources brings CLKD 4.12 ns after the edge and 1.24 ns after DEC
+   at slow. The schematic without wire loads gives only 0.54 to 0.68 ns after
+   DEC, so the margin rests on the extracted 3.4 fF of the starved node, and
    the schematic alone is no longer a timing reference for the controller.
 
 
