@@ -23,6 +23,16 @@ akane-pump quiescent bench
 * this moved the figure by 0.06 % in two thirds of the time.
 .tran 0.1n 60u 0 0.25n
 
+* breakpoints inside the clock edges
+* A long trial step that lands inside a rising CLK edge can send the clock
+* gate's first Newton iterate far outside the rails, after which PSP103
+* returns NaN and the run stops on its time step. These two sources load
+* nothing and only put a breakpoint every 0.1 ns inside each edge.
+vedge1 edge1 0 pulse(0 1 5.1n 0.1n 0.1n 12.4n 25n)
+redge1 edge1 0 1g
+vedge2 edge2 0 pulse(0 1 5.3n 0.1n 0.1n 12.4n 25n)
+redge2 edge2 0 1g
+
 .save v(xdut.phase) v(ready) i(vvddio) i(vvdd)
 
 .control

@@ -126,53 +126,51 @@ the slow corner) replaces the corner's pad supply and keeps the rest.
 4.2 Whole macro
 ---------------
 
-The typ, slow and fast columns below are the extracted comparator core inside
-the macro, whose other blocks are schematics with junction areas and estimated
-wire loads, from the ``signoff run`` of ``make test`` on a clean clone of
-commit 0344516. That run repeats every figure of the clean-clone run of
-30cada3, which the other sections cite, except the efficiency, quiescent and
-shutdown rows, whose decks now run at ngspice's usual trtol of 7 (at most
-0.09 of a point, 0.13 uA and 0.002 uA apart). The last column is the worst over the row's corners on the
-schematic core without wire loads, from
+The typ, slow and fast columns below are the hand-drawn comparator core,
+extracted, inside the macro, whose other blocks are schematics with junction
+areas and estimated wire loads, from the ``signoff run`` of ``make test`` on
+a clean clone of commit CI_COMMIT. The last column is the worst over the row's
+corners on the schematic core without wire loads, from
 ``signoff sim signoff/akane_pump.toml regulation load_step wakeup restart late_supply efficiency quiescent shutdown --schematic``
-on the sources of commit 815286c, whose decks still ran at ngspice's tightened
-trtol of 1 (less than 0.7 mV on the regulation, late_supply and restart
-figures). The schematic offset comes from
-``signoff sim signoff/comparator_core.toml offset --corner typ,slow,fast --schematic``.
-A row is run only at the corners that carry a figure, and each regulation
-figure is the worst over the loads that the row names. No figure comes from
-the model.
+on the sources of commit 815286c. That schematic still had the margin delay
+that the first layout needed (section 6), and its decks ran at ngspice's
+tightened trtol of 1 and with the averages and windows of their time, so the
+column only shows where the schematic stood. The schematic offset comes from
+``signoff sim signoff/comparator_core.toml offset --corner typ,slow,fast --schematic``
+on the same sources. A row is run only at the corners that carry a figure,
+and each regulation figure is the worst over the loads that the row names.
+No figure comes from the model.
 
 =====================================================  ============  ========  ========  ========  =========
 Parameter                                              Limit         typ       slow      fast      Schematic
 =====================================================  ============  ========  ========  ========  =========
-Regulation, lowest VOUT, 0 and 500 uA (V)              1.10 min      1.1742    1.1811    1.1685    1.1744
-Regulation, highest VOUT, 0 and 500 uA (V)             1.30 max      1.2376    1.2109    1.2535    1.2561
-Regulation at 300 uA, lowest VOUT (V)                  1.10 min      1.1808                        1.1837
-Regulation at 300 uA, highest VOUT (V)                 1.30 max      1.2291                        1.2319
-Regulation at VDDIO 3.6 V, 500 uA, lowest VOUT (V)     1.10 min                1.1789              1.1824
-Regulation at VDDIO 3.6 V, 500 uA, highest VOUT (V)    1.30 max                1.2402              1.2430
-Load step 0 to 500 uA and back, lowest VOUT (V)        1.10 min      1.1735    1.1811    1.1681    1.1740
-Load step 0 to 500 uA and back, highest VOUT (V)       1.30 max      1.2358    1.2097    1.2515    1.2509
-Wake-up at 300 uA, EN to READY (us)                    4 max         1.261     1.712     1.135     1.684
-Wake-up at 300 uA, lowest VOUT after READY (V)         1.10 min      1.1809    1.1862    1.1762    1.1805
-Wake-up at 300 uA, highest VOUT after READY (V)        1.30 max      1.2301    1.2035    1.2452    1.2494
-Wake-up at 500 uA, EN to READY (us)                    4 max                   2.037               2.034
-Wake-up at 500 uA, lowest VOUT after READY (V)         1.10 min                1.1809              1.1812
-Wake-up at 500 uA, highest VOUT after READY (V)        1.30 max                1.1999              1.2011
-Efficiency at 500 uA, VDDIO 3.0 V, both rails (%)      45 min        64.03     63.61     62.07     63.32
-Quiescent current, no load, both rails (uA)            40 max        25.43                         21.01
-Shutdown current, both rails (uA)                      2 max                             1.466     1.463
-Shutdown current with IREF left on (uA)                2 max                             1.466     1.463
-Comparator offset, lower 3-sigma bound (mV)            -15 min                 -10.87              -8.20
-Comparator offset, upper 3-sigma bound (mV)            15 max                  +6.20               +5.06
-Restart 1 us after a phase A transition, highest (V)   1.30 max                          1.2650    1.2650
+Regulation, lowest VOUT, 0 and 500 uA (V)              1.10 min      1.1817    1.1852    1.1815    1.1744
+Regulation, highest VOUT, 0 and 500 uA (V)             1.30 max      1.2441    1.2135    1.2643    1.2561
+Regulation at 300 uA, lowest VOUT (V)                  1.10 min      1.1899                        1.1837
+Regulation at 300 uA, highest VOUT (V)                 1.30 max      1.2364                        1.2319
+Regulation at VDDIO 3.6 V, 500 uA, lowest VOUT (V)     1.10 min                1.1823              1.1824
+Regulation at VDDIO 3.6 V, 500 uA, highest VOUT (V)    1.30 max                1.2429              1.2430
+Load step 0 to 500 uA and back, lowest VOUT (V)        1.10 min      1.1820    1.1855    1.1818    1.1740
+Load step 0 to 500 uA and back, highest VOUT (V)       1.30 max      1.2440    1.2130    1.2518    1.2509
+Wake-up at 300 uA, EN to READY (us)                    4 max         1.258     1.685     1.158     1.684
+Wake-up at 300 uA, lowest VOUT after READY (V)         1.10 min      1.1885    1.1885    1.1884    1.1805
+Wake-up at 300 uA, highest VOUT after READY (V)        1.30 max      1.2362    1.2084    1.2567    1.2494
+Wake-up at 500 uA, EN to READY (us)                    4 max                   2.060               2.034
+Wake-up at 500 uA, lowest VOUT after READY (V)         1.10 min                1.1843              1.1812
+Wake-up at 500 uA, highest VOUT after READY (V)        1.30 max                1.2040              1.2011
+Efficiency at 500 uA, VDDIO 3.0 V, both rails (%)      45 min        64.36     64.36     63.98     63.32
+Quiescent current, no load, both rails (uA)            40 max        IQ_TYP                        21.01
+Shutdown current, both rails (uA)                      2 max                             1.463     1.463
+Shutdown current with IREF left on (uA)                2 max                             1.463     1.463
+Comparator offset, lower 3-sigma bound (mV)            -15 min                 -10.02              -8.20
+Comparator offset, upper 3-sigma bound (mV)            15 max                  +10.81              +5.06
+Restart 1 us after a phase A transition, highest (V)   1.30 max                          1.2656    1.2650
 Restart with CF charged to VDDIO, lowest VOUT (V)      1.10 min                          1.1214    1.1214
-Restart with CF charged to VDDIO, highest VOUT (V)     1.30 max                          1.2535    1.2562
-Late pad supply, READY after the supply arrives (us)   0 min         0.661     0.937     0.585     0.608
-Late pad supply, VOUT when READY rises (V)             1.10 min      1.1921    1.1753    1.1835    1.1577
-Late pad supply, lowest VOUT after READY (V)           1.10 min      1.1913    1.1752    1.1831    1.1576
-Late pad supply, highest VOUT after READY (V)          1.30 max      1.2380    1.2056    1.2514    1.2478
+Restart with CF charged to VDDIO, highest VOUT (V)     1.30 max                          1.2615    1.2562
+Late pad supply, READY after the supply arrives (us)   0 min         0.683     0.910     0.608     0.608
+Late pad supply, VOUT when READY rises (V)             1.10 min      1.2336    1.1585    1.2473    1.1577
+Late pad supply, lowest VOUT after READY (V)           1.10 min      1.2227    1.1584    1.2302    1.1576
+Late pad supply, highest VOUT after READY (V)          1.30 max      1.2336    1.2144    1.2475    1.2478
 =====================================================  ============  ========  ========  ========  =========
 
 The regulation rows hold VOUT over the last 2 us of a run started at 1.2 V.
@@ -186,33 +184,35 @@ before it arrives.
 Efficiency, quiescent and shutdown currents count both rails. The
 controller's share in each comes from its mapped netlist simulated as
 transistors at the activity of the run (bench controller_supply), and is
-added to the whole-macro figure. In the 0344516 run these shares are as
+added to the whole-macro figure. In the same run these shares are as
 follows.
 
-* Efficiency at typ: 64.50 % for the analog blocks alone, with 5.68 uA of
+* Efficiency at typ: 64.83 % for the analog blocks alone, with 5.68 uA of
   controller current (5.71 uA slow, 7.42 uA fast).
-* Quiescent: 21.60 uA analog and 3.82 uA controller. The extracted core draws
-  about 3 uA more than its schematic, which is the switching current of its
-  wiring.
-* Shutdown: 0.977 uA analog and 0.489 uA controller.
+* Quiescent: IQ_ANALOG uA analog and 3.82 uA controller, of which IQ_VDDIO uA
+  comes from VDDIO.
+* Shutdown: 0.974 uA analog and 0.489 uA controller.
 
-The quiescent current is averaged over one trip period (11.6 us between two
-PHASE edges), so the pad supply's share (0.31 uA) reads either 0 or twice its
-mean. The figure therefore carries an uncertainty of about 1.9 uA.
+Both averages run over whole switching cycles, from one PHASE edge to the
+last edge of the same direction, because only an entry into phase A draws
+from VDDIO (doc/failures.rst 4.7). The quiescent window is one cycle of
+about IQ_CYCLE us from 0.3 us after READY. The efficiency windows hold 20 to 25
+cycles between 3 and 6 us.
 
 The offset row is specified at the slow corner only. Its 30 seeded samples of
-the extracted core give a mean of -2.3 mV and three standard deviations of
-8.5 mV, and the row judges the mean plus or minus them. The drawn core alone
+the extracted core give a mean of +0.39 mV and three standard deviations of
+10.42 mV, and the row judges the mean plus or minus them. The drawn core alone
 (row core_offset of ``signoff run signoff/comparator_core.toml`` in the same
-clean-clone run) gives -10.87 and +6.21 mV. The stretch target of 10 mV at
-3 sigma is missed by the lower bound, and the efficiency stretch target of
-60 % at typ is met.
+clean-clone run) gives the same -10.02 and +10.81 mV. The hand-drawn core
+spreads more than the first layout (-10.87 and +6.20 mV), so the stretch
+target of 10 mV at 3 sigma is now missed by both bounds. The efficiency
+stretch target of 60 % at typ is met.
 
 4.3 Block rows
 --------------
 
 The block rows below come from block benches on schematics, in the same
-30cada3 sign-off run. The divider row draws 30 seeded mismatch samples.
+sign-off run. The divider row draws 30 seeded mismatch samples.
 
 =====================================================  ============  ========  ========  ========
 Parameter                                              Limit         typ       slow      fast
@@ -220,8 +220,8 @@ Parameter                                              Limit         typ       s
 Divider trip at VOUT, lower 3-sigma bound (mV)         -15 min                 -4.07
 Divider trip at VOUT, upper 3-sigma bound (mV)         15 max                  +4.38
 Shifter and driver delay, VDDIO 3.6 V (ns)             6 max                   4.349
-Bias start-up from EN, NBIAS and NCAS at 0 V (ns)      1000 max      75        123       102
-Bias start-up from EN, NCAS at VDD (ns)                1000 max      75        117       100
+Bias start-up from EN, NBIAS and NCAS at 0 V (ns)      1000 max      87        127       117
+Bias start-up from EN, NCAS at VDD (ns)                1000 max      80        122       115
 NBIAS overshoot after a 10 % IREF step (%)             20 max        0.08      3.69      0.00
 NBIAS settling to 1 % after the step (ns)              500 max       91        109       127
 =====================================================  ============  ========  ========  ========
@@ -229,9 +229,11 @@ NBIAS settling to 1 % after the step (ns)              500 max       91        1
 The shifter and driver delay at the sf crossing (VDD 1.08 V, VDDIO 3.6 V,
 -40 C) is 3.676 ns on the schematic, from
 ``signoff run signoff/shifter_crossing.toml`` in the same run. The bottom-plate row, the only
-row that is missed, is described in section 9. The 30cada3 sign-off ended in
-SIGNOFF OPEN, with that row and the model, logic and flow rows on the list of
-open items, so no figure in this datasheet is signed off.
+row that is missed, is described in section 9. The bias start-up rows
+measure the time to within 1 % of the final values. The sign-off of
+CI_COMMIT ended in SIGNOFF OPEN, with that row and the core's wiring budget
+(section 6) on the list of open items, so no figure in this datasheet is
+signed off.
 
 5. Typical curves
 =================
@@ -245,8 +247,8 @@ open items, so no figure in this datasheet is signed off.
    Extracted comparator core with schematic blocks, drawn by ``make plots``
    from the run build/plots/wakeup
    (``signoff sim signoff/akane_pump.toml wakeup --corner typ --at iload=300e-6 --at vddio=3.3``),
-   committed with 815286c. READY rises 1.261 us after EN, as in the 30cada3
-   sign-off.
+   committed with 815286c, on the first drawn core. READY rises 1.261 us
+   after EN in that run, and 1.258 us with the hand-drawn core (section 4).
 
 5.2 Output ripple
 -----------------
@@ -257,7 +259,9 @@ open items, so no figure in this datasheet is signed off.
    corner, VDDIO 3.3 V and 300 uA. Extracted comparator core with schematic
    blocks, drawn by ``make plots`` from the run build/plots/regulation
    (``signoff sim signoff/akane_pump.toml regulation --corner typ --at iload=300e-6 --at vddio=3.3``),
-   committed with 815286c. VOUT spans 1.1808 to 1.2291 V.
+   committed with 815286c, on the first drawn core. VOUT spans 1.1808 to
+   1.2291 V in that run, and 1.1899 to 1.2364 V with the hand-drawn core
+   (section 4).
 
 5.3 Efficiency against load and pad supply
 ------------------------------------------
@@ -282,24 +286,23 @@ PHASE edge to the last edge of the same direction (doc/failures.rst 4.7).
 ========  ===========  =================  ==========
 Corner    Model (%)    Transistors (%)    Difference
 ========  ===========  =================  ==========
-typ       65.07        64.07              +0.99
-slow      64.92        64.32              +0.60
-fast      64.77        63.74              +1.03
+typ       65.09        64.36              +0.73
+slow      64.96        64.36              +0.60
+fast      64.77        63.98              +0.79
 ========  ===========  =================  ==========
 
-The model reads high by 0.6 to 1.0 point. Before the averages were taken over
+The model reads high by 0.6 to 0.8 of a point. Before the averages were taken over
 whole cycles, the transistor figures at slow and fast counted part of a phase
 A entry too few, and the gap looked like one to two points. About 0.15 of
 a point of what is left is the controller, which the model charges at its
 idle current (3.8 uA at typ) where the transistor bench counts it at the
 activity of each run (5.7 uA at typ), 2.2 uW of 936 uW. The model also has
 no crowbar current in the level shifters beyond their measured charge per
-transition, which was not measured apart. At typ the stage
-repeats a pattern of three cycles of unequal length, and the 23 cycles of
-the transistor window hold part of one more, which leaves about 0.2 of a
-point of uncertainty in that figure. The fast run stopped on a time step at
-trtol 7 and was repeated at trtol 1 (section 4.2). At no load and 3.3 V the
-model draws 20.44 uA at typ from both rails, against IQ_TYP uA from the
+transition, which was not measured apart. A window of whole cycles can
+still hold part of a longer pattern: at typ the stage of the earlier core
+repeated three cycles of unequal length, and a window that ended inside
+that pattern read about 0.2 of a point off. At no load and 3.3 V the model
+draws 20.82 uA at typ from both rails, against IQ_TYP uA from the
 transistors (section 4).
 
 5.4 Load step
@@ -314,10 +317,10 @@ edges, then from 0 to 500 uA and back, over 240 us.
    bins. Model, from ``make records`` (build/records/model), with the records
    of every corner in model/records/load_step_*.csv.
 
-After READY, VOUT stays between 1.1833 and 1.2432 V at typ, 1.1841 and
-1.2134 V at slow (2.7 V) and 1.1819 and 1.2627 V at fast (3.6 V). The
+After READY, VOUT stays between 1.1838 and 1.2444 V at typ, 1.1844 and
+1.2138 V at slow (2.7 V) and 1.1865 and 1.2647 V at fast (3.6 V). The
 transistor bench load_step (0 to 500 uA and back with 10 ns edges) gives
-LS_FAST_MIN to LS_FAST_MAX V at the fast corner (section 4).
+1.1818 to 1.2518 V at the fast corner (section 4).
 
 5.5 Pad supply ramp with EN high
 --------------------------------
@@ -338,8 +341,8 @@ first passed, with VDDIO at only 2.43 V and VOUT at 1.129 V. A 2:1 stage
 at that pad supply has almost no headroom left, so the 500 uA step takes VOUT
 down to 1.115 V before VDDIO has risen far enough to hold it. The
 records bench prints the same four figures at every corner and pad supply
-of ``make records``. READY comes with VDDIO between 2.41 and 2.45 V in every
-one of them, and the step's lowest VOUT is 1.1087 V, at slow with a ramp to
+of ``make records``. READY comes with VDDIO between 2.42 and 2.45 V in every
+one of them, and the step's lowest VOUT is 1.1090 V, at slow with a ramp to
 2.7 V.
 
 6. Comparator
@@ -371,8 +374,8 @@ Rejection of VDD at OUT (dB)                 30         25.0         25.4
 Rejection of VDD, difference, 40 MHz (dB)               51.2         53.7
 Rejection of VSS, difference, 40 MHz (dB)               48.5         50.3
 Offset, 3 sigma, schematic (mV)              9.0        7.3          6.6
-Offset, 3 sigma, extracted (mV)              9.0        8.7          8.5
-Offset, mean, extracted (mV)                            -6.0         -2.3
+Offset, 3 sigma, extracted (mV)              9.0        10.9         10.4
+Offset, mean, extracted (mV)                            -0.2         +0.4
 ===========================================  =========  ===========  ============
 
 The hand gain is high because the pair runs near an inversion coefficient of
@@ -382,16 +385,22 @@ the mirror's diode node, which follows VDD with it, so the difference is the
 rejection that counts. The upper end of the input range misses its 0.90 V
 target at the slow corner but still lies 75 mV above VREF.
 
-The mean offset is latch kickback, which lands harder on the high-impedance
-preamplifier output than on the diode node. It grows at the fast corner,
-where the same offset run gives the extracted core a mean of -9.9 mV and a
-bound of -19.6 to -0.2 mV. Referred to VOUT through the divider's ratio of 1.5
-and added in full to the divider's own error (section 4.3), the slow-corner
-bound of the 30cada3 run gives -20.4 to +13.7 mV and the fast one -33.4 to
-+4.2 mV (doc/design_review.rst). The regulation rows of the 30cada3 run leave
-68.5 mV below the lowest output and 46.5 mV above the highest, and they
-already contain the mean offset, because every whole-macro bench simulates the
-extracted core.
+The first drawn core showed a mean offset of -2.3 mV at slow and -9.9 mV at
+fast, latch kickback that landed harder on the high-impedance preamplifier
+output than on the diode node. The hand-drawn core runs OUT and OUTREF on
+straps of equal length and load, and its mean is -0.2, +0.4 and -0.3 mV at
+typ, slow and fast, while its spread is wider (three sigma of 10.9, 10.4
+and 11.7 mV). The extracted offsets come from the sign-off run of section 4
+at slow and from
+``signoff sim signoff/comparator_core.toml offset --corner typ,fast`` (run
+build/sim-main/offset_tf, same sources) at typ and fast. Referred to VOUT
+through the divider's ratio of 1.5 and added in full to the divider's own
+error (section 4.3), the slow-corner bound of -10.02 to +10.81 mV gives -19.1
+to +20.6 mV, and the fast one of -11.97 to +11.46 mV gives -22.1 to
++21.6 mV. The regulation rows leave 81.5 mV below the lowest output
+(1.1815 V, fast, 500 uA) and 35.7 mV above the highest (1.2643 V, fast, no
+load), and they already contain the mean offset, because every whole-macro
+bench simulates the extracted core.
 
 The decision time and the delayed clock were measured with the kit's clock
 gate driving GCLK at 40 MHz and 10 mV at FB, and are listed below. They were
@@ -424,32 +433,51 @@ drawn core to both figures.
 7. HV stress
 ============
 
-The regulation bench prints the largest gate-source, gate-drain and
-drain-source voltage over the four switches in every run. The runs at 3.6 V
-are listed below, from the extracted core in the 30cada3 sign-off. The device
-that sets each figure was read from the waveforms of the same runs.
+Every whole-circuit bench (regulation, wakeup, late_supply and restart)
+saves the plates and the four switch gates and prints the largest
+gate-source, gate-drain and drain-source voltage over the four switches, the
+lowest bottom-plate voltage and S2's reverse gate drive. The runs at 3.6 V
+are listed below, from the extracted core in the sign-off run of section 4.
 
-===================================  ========  ========  ========
-Regulation run                       VGS (V)   VGD (V)   VDS (V)
-===================================  ========  ========  ========
-fast, 0 uA                           3.65      4.02      2.60
-fast, 500 uA                         3.65      4.24      2.85
-slow with VDDIO 3.6 V, 500 uA        3.66      4.21      2.89
-Device                               S4        S4        S1
-===================================  ========  ========  ========
+=========================================  =======  =======  =======  ========  ========
+Run                                        VGS (V)  VGD (V)  VDS (V)  BOT (V)   S2 (V)
+=========================================  =======  =======  =======  ========  ========
+regulation, fast, 0 uA                     3.64     4.01     2.59     -0.411    0.411
+regulation, fast, 500 uA                   3.65     4.24     2.84     -0.638    0.637
+regulation, slow with VDDIO 3.6 V, 500 uA  3.66     4.20     2.88     -0.600    0.600
+wakeup, fast, 300 uA, from VOUT = 0        3.66     4.65     3.66     -1.056    1.055
+late_supply, fast                          3.65     4.13     2.86     -0.544    0.543
+restart after a transition, fast           3.62     4.01     2.44     -0.409    0.410
+restart with CF at VDDIO, fast             3.64     4.23     3.04     -0.464    0.464
+=========================================  =======  =======  =======  ========  ========
+
+The S2 column is the largest gate-to-BOT voltage of S2 in phase B, while
+S2 is meant to be open and BOT lies below VOUT. It equals the depth of BOT
+below ground, because G2 is then at 0 V, so S2 conducts from VOUT into the
+bottom plate during each dump that pulls BOT more than a threshold below
+ground. From VOUT = 0 at fast that is 1.06 V of gate drive.
+
+The gate-source and drain-source figures reach 3.66 V, 60 mV over the
+highest rail voltage of these runs. Which switch sets them was not read from
+the records.
 
 The driver devices sit between VDDIO and VSS, so the rail bounds their
 stress, and it reaches 3.6 V at most in these runs. The kit rates its HV
 gate oxide to 3.3 V at lengths of 0.6 um (NMOS) and 0.5 um (PMOS), and every
-switch uses those lengths. Up to 3.6 V, the usual 10 % over 3.3 V, is
-accepted because the kit's own I/O cell library is characterised on the same
-HV devices with its pad supply at 3.6 V.
+switch and driver device uses those lengths or longer. The level shifters' HV
+pull-downs are the exception: they use 0.45 um, as the pull-downs of the
+kit's own I/O level shifter do, and their gates see VDD only. Up to 3.6 V,
+the usual 10 % over 3.3 V, is accepted because the kit's own I/O cell
+library is characterised on the same HV devices with its pad supply at
+3.6 V.
 
-The gate-drain figure above 3.6 V is not covered by that reason. It is S4
-with G4 at VDDIO while BOT is pulled below ground by the charge dump through
-S3. In the fast run at 500 uA, BOT reaches -0.64 V on the first transitions
-after EN and -0.43 V over the last 2 us. It belongs to the open bottom-plate
-row of section 9.
+Two gate-drain figures exceed 3.6 V by more. The gate-drain voltage of S4 reaches 4.65 V in the
+wake-up from VOUT = 0 at fast, with G4 at VDDIO while the charge dump
+through S3 pulls BOT to -1.06 V, and exceeds 4 V in every run at 3.6 V. It
+belongs to the open bottom-plate row of section 9. In the restart with CF
+charged to VDDIO at fast, the first phase A closure lifts TOP to about
+0.62 V above VDDIO, which puts 4.23 V across S3's gate and drain. Neither
+is covered by the reason above, and both remain open with the bottom plate.
 
 8. READY behaviour
 ==================
@@ -482,13 +510,13 @@ stop CLK while EN is high should not rely on READY until EN has been cycled.
 
 Row bot_undershoot_fast_min holds the bottom plate (BOT) at -0.3 V or above
 through the transitions from VOUT = 0 V at the fast corner. The block bench
-gives -1.047 V there and -0.44 V near regulation, on the schematic stage in
-the 30cada3 sign-off, so the row is missed and listed as open. The schematic
-crossings run ``signoff sim benches/crossings.toml bot_undershoot`` gives
--0.72 to -0.76 V from 0 V at 2.7 V and -1.02 V at the fast corner with slow
-passives (doc/crossings.rst). In the whole macro at the fast corner and
-500 uA, BOT reaches -0.64 V on the first transitions of a run started at
-1.2 V (section 7).
+gives -1.047 V there and -0.444 V near regulation, on the schematic stage in
+the sign-off run of section 4, so the row is missed and listed as open. The
+schematic crossings run ``signoff sim benches/crossings.toml bot_undershoot``
+gives -0.72 to -0.76 V from 0 V at 2.7 V and -1.02 V at the fast corner with
+slow passives (doc/crossings.rst). In the whole macro BOT reaches -1.056 V in
+the wake-up from VOUT = 0 at fast, and -0.638 V on the first transitions of a
+regulation run started at 1.2 V at fast and 500 uA (section 7).
 
 On each A to B transition the charge dump through S3 pulls BOT below ground
 by the dump current times the resistance of S4. Closing S4 before S3 and
@@ -503,8 +531,9 @@ For a user this means the following.
   S2 and S4 then inject current into the substrate, which nearby circuits can
   collect (doc/design_review.rst, S1). No bench of this project measures that
   current or its effect outside the macro.
-* S4 sees up to 4.24 V gate to drain (section 7), above the 3.6 V accepted
-  for the HV devices.
+* S4 sees up to 4.65 V gate to drain during the wake-up at fast (section 7),
+  above the 3.6 V accepted for the HV devices, and S2 conducts from VOUT
+  into the bottom plate while BOT is more than a threshold below ground.
 * The remaining remedies are a guard ring and deep isolation for S2 and S4,
   or a slower first transition while VOUT is low. Both wait for the drawn
   power stage (doc/failures.rst, 1.6).
@@ -658,14 +687,14 @@ typ_vddio_3.3, slow_vddio_2.7 and fast_vddio_3.6).
      - 188.6
    * - Offset at FB (mV)
      - offset, bisection, nominal device
-     - -5.84
-     - -2.21
-     - -9.82
+     - -0.49
+     - +0.06
+     - -0.61
    * - t_decide, t_clkd (ns)
      - latch_delay, 10 mV at FB
-     - 1.10, 5.46
-     - 3.44, 7.12
-     - 0.94, 5.18
+     - 0.74, 2.74
+     - 2.88, 4.12
+     - 0.50, 2.40
    * - t_open, t_close into B (ns)
      - transition, PHASE edge to gates at half swing
      - 1.50, 4.61
@@ -688,9 +717,9 @@ typ_vddio_3.3, slow_vddio_2.7 and fast_vddio_3.6).
      - 24.8
    * - Comparator core current (uA)
      - latch_delay, VDD at 40 MHz
-     - 15.79
-     - 14.76
-     - 18.16
+     - 14.55
+     - 13.81
+     - 16.10
    * - Controller current (uA)
      - controller_supply, mapped netlist, awake
      - 3.82
@@ -725,20 +754,22 @@ bench.
      - Model
      - Transistors
    * - Mean VOUT (V)
-     - 1.2070
-     - 1.2060
+     - 1.2149
+     - 1.2142
    * - Difference (limit 10 mV)
-     - 0.97 mV
+     - 0.64 mV
      -
    * - CPU time for the record
-     - 0.70 s for 30 us
-     - 131 s for 3.81 us
+     - 0.79 s for 30 us
+     - 167 s for 3.73 us
 
-Run ``signoff sim signoff/akane_pump.toml agreement --corner typ --at iload=300e-6``
-on the sources of this landing. The model's time is the CPU time of its
-Icarus run of 30 us, and the transistors' is the figure that ngspice prints
-for its 3.81 us record (``rusage totalcputime``). Per microsecond of record
-the model is about 1500 times faster.
+These are the figures of the sign-off run of section 4 (row
+model_agreement). The model's time is the CPU time of its Icarus run of
+30 us, and the transistors' is the child CPU time of the ngspice run for its
+3.73 us record. Per microsecond of record the model is about 1700 times
+faster. The model's parameters at typ now carry the hand-drawn core's
+shorter CLKD (2.74 ns against 5.46 ns), which raised both means by about
+8 mV against the first drawn core.
 
 11.4 Offset tolerance
 ---------------------
@@ -749,8 +780,9 @@ comparator offset at the mean plus and minus three sigma, and take VOUT's
 extremes from READY to the end of a 30 us record. The bench measures that
 offset itself. It runs the offset deck on the extracted core 30 times with
 the kit's mismatch sections at the sign-off's seeds 1 to 30, so it draws the
-samples of the offset row. It found a mean of -2.33 mV and three sigma of
-8.54 mV, which is -10.87 and +6.20 mV at FB, the offset row's figures.
+samples of the offset row. It found a mean of +0.39 mV and three sigma of
+10.42 mV, which is -10.02 and +10.81 mV at FB, the offset row's figures, in
+the sign-off run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -760,17 +792,16 @@ samples of the offset row. It found a mean of -2.33 mV and three sigma of
      - VOUT min (V)
      - VOUT max (V)
      - Limit (V)
-   * - +6.20 mV
-     - 1.1991
-     - 1.2155
+   * - +10.81 mV
+     - 1.2068
+     - 1.2219
      - 1.10 to 1.30
-   * - -10.87 mV
-     - 1.1733
-     - 1.1916
+   * - -10.02 mV
+     - 1.1753
+     - 1.1934
      - 1.10 to 1.30
 
-Run ``signoff sim signoff/akane_pump.toml offset_tolerance --corner slow --at iload=300e-6``
-on the sources of this landing. An earlier form of the bench applied the
+An earlier form of the bench applied the
 offset row's limit of 15 mV at either sign and gave 1.1668 to 1.2273 V.
 
 The loop holds the window with wide margins against most slips of a block.

@@ -263,8 +263,9 @@ Each line gives the repair now in the sources and the row or run that covers it.
      - The quiescent current is averaged over one trip period, so its VDDIO
        share reads 0 or twice its mean, about 1.9 uA of 21.2 uA.
      - minor
-     - Stated as the figure's uncertainty in the README.
-     - The quiescent figure's note.
+     - First stated as the figure's uncertainty. Removed by D1 below: the
+       average now runs over one whole cycle, so no half entry is counted.
+     - Row quiescent, and the tests of D1.
    * - C8
      - The regulation bench shows 4.23 V gate to drain on S4 at the slow
        corner and 3.6 V, with G4 at VDDIO while BOT is pulled below ground
@@ -276,19 +277,19 @@ Each line gives the repair now in the sources and the row or run that covers it.
        README.
 
 The feedback error at VOUT adds the comparator's offset, times the divider's
-ratio of 1.5, to the divider's own error. At the slow corner the extracted core's
-3-sigma bound of -10.9 to +6.2 mV (row core_offset, 30 samples) gives -16.3 to
-+9.3 mV at VOUT, and the divider adds -4.1 to +4.4 mV (row divider_trip), so the
-total lies within -20.4 and +13.7 mV when both are added in full. A negative
-offset lowers the output. The regulation rows, run on the extracted core in the
-clean-clone sign-off of commit 30cada3, leave 68.5 mV below the lowest output
-(1.1685 V, fast, 500 uA) and 46.5 mV above the highest (1.2535 V, fast, no
-load), so the smaller margin holds the larger error more than twice over. The mean offset
-is already inside those rows, because every whole-circuit bench simulates the
-extracted core, so the comparison counts it twice. At the fast corner, where the
-offset is not specified, the core's bound of -19.6 to -0.2 mV gives -33.4 to
-+4.2 mV at VOUT with the divider, still inside the lower margin.
-
+ratio of 1.5, to the divider's own error. At the slow corner the hand-drawn
+core's 3-sigma bound of -10.0 to +10.8 mV (row core_offset, 30 samples) gives
+-15.0 to +16.2 mV at VOUT, and the divider adds -4.1 to +4.4 mV (row
+divider_trip), so the total lies within -19.1 and +20.6 mV when both are
+added in full. A negative offset lowers the output. The regulation rows of
+the clean-clone sign-off in the datasheet's section 4 leave 81.5 mV below the
+lowest output (1.1815 V, fast, 500 uA) and 35.7 mV above the highest
+(1.2643 V, fast, no load), so the smaller margin holds the larger error
+1.7 times over. The mean offset is already inside those rows, because every
+whole-circuit bench simulates the extracted core, so the comparison counts
+it twice. At the fast corner, where the offset is not specified, the core's
+bound of -12.0 to +11.5 mV gives -22.1 to +21.6 mV at VOUT with the divider,
+still inside both margins.
 
 4. Review of the built specification and of the later plan
 ==========================================================
@@ -353,8 +354,11 @@ build it name the rows that will cover them.
        and added about 3 uA.
      - serious
      - The core is redrawn by a script that places each device group at
-       written coordinates and draws its straps net by net (doc/failures.rst
-       section 5).
+       written coordinates and draws its straps net by net, and the margin
+       delay's foot takes three bias units without its delay cap
+       (doc/failures.rst 5.3 and 5.4). Wiring 127.8 fF, CLKD 4.12 ns at slow,
+       1.24 ns after DEC, 1799.9 um2. The wiring budget of 120 fF is missed
+       and listed in signoff/pending.
      - Configuration comparator_core (DRC, LVS, extraction, offset).
        Project rows clkd_delay_slow and clkd_margin (bench latch_delay,
        extracted).
@@ -396,7 +400,7 @@ build it name the rows that will cover them.
      - The CI time of each landing's note.
 
 The minor findings were repaired as follows. restart now runs until the first
-transition after EN returns, which comes at RESTART_FIRST us at the fast
+transition after EN returns, which comes at 11.78 us at the fast
 corner, and its window covers it. The bias_startup rows measure the 1 % band
 that they name (127 and 122 ns at slow, against 123 and 117 ns to 2 %). The
 minimum CLK high time is stated in the pin tables from the extracted CLKD at

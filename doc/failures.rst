@@ -200,7 +200,19 @@ and the fix now in the sources. They are grouped by block.
    per time point (itl4 100), a smaller delmin or minbreak, a hysteresis
    band on the input bridges, a plain current load and the removal of the
    extracted core's floating net all stopped that deck at the same point.
-   At trtol 1 or reltol 1e-4 it ran through. The cause was not found. In an
+   At trtol 1 or reltol 1e-4 it ran through. A run with every OSDI model
+   call wrapped and logged showed the cause. A trial step of 0.1 ns that
+   lands inside a rising CLK edge sends the first Newton iterate of the kit's
+   clock gate well outside the rails (clkbb at 6.2 V), the StrongARM latch
+   of the extracted core then diverges to thousands of volts, and PSP103
+   returns NaN. The PSP model has no voltage limiting, and every smaller
+   retry starts from the NaN iterate, so ngspice cuts the step down to its
+   minimum and stops. The same trial step recurs at other clock edges and
+   usually recovers, which is why the stop follows the step sequence and
+   not the circuit. Keeping the large steps out of the clock edges removes
+   the trigger: breakpoints every 0.1 ns inside each edge, or a maximum
+   step of 50 ps, ran the stopped deck through. Neither is in the benches
+   yet, because either changes every whole-circuit figure. In an
    earlier sign-off run the 127.8 fF core stopped once, in quiescent at
    19.2 us, and every other run went through. After a stop in a resumed run
    ngspice went on with the control block and then waited on its

@@ -50,39 +50,42 @@ also rises when VOUT is above it. READY stays high until EN falls.
 EN must be held low while VDD ramps up and until VDD is within its range.
 The controller's flip-flops are cleared only by a low EN, so an EN that is
 already high when VDD arrives can leave READY high or skip the soft-start.
+
 EN must also stay low until VDDIO is within its range. With EN high during
-a slow pad-supply ramp, the stage starts once its drivers work and READY
+a slow pad-supply ramp, the stage starts once its drivers work, and READY
 rises as soon as a 2:1 stage can lift VOUT past the check point, with VDDIO
-near 2.4 V: in the model's record of a 100 us ramp to 3.3 V at typ and
-300 uA, READY rises at 73.2 us with VDDIO at 2.42 V and VOUT at 1.123 V, and a
-500 uA step 1 us later takes VOUT down to 1.109 V (`make records`, section
+near 2.4 V. In the model's record of a 100 us ramp to 3.3 V at typ and
+300 uA, READY rises at 73.6 us with VDDIO at 2.43 V and VOUT at 1.129 V, and a
+500 uA step 1 us later takes VOUT down to 1.115 V (`make records`, section
 5.5 of the datasheet).
+
 IREF may stay on in shutdown: a switch at the pin opens its path while EN is
 low, and the shutdown current with IREF on is a row of its own.
+
 CLK must stay high for at least 6 ns, measured at half VDD. CLKD, the
 controller's clock, rises only while GCLK is high, and the extracted core
-brings it 4.12 ns after the edge at the slow corner; the rest is margin.
+brings it 4.12 ns after the edge at the slow corner, which leaves 1.9 ns of
+margin.
 `make clock-high` runs the slow corner's full-load regulation at 2.7 V with
 that high time and holds VOUT between 1.1851 and 1.2040 V.
 
 ## 2. Results
 
 The figures below come from two runs. The extracted column is the
-`signoff run` of `make test` on a clean clone of commit 0344516, which
-simulates the comparator core as extracted from its drawn layout
+`signoff run` of `make test` on a clean clone of commit CI_COMMIT, which
+simulates the hand-drawn comparator core as extracted from its layout
 (capacitance only) inside the macro, whose other blocks are schematics with
 junction areas and estimated wire loads. The schematic column is
 `signoff sim signoff/akane_pump.toml regulation load_step wakeup restart late_supply efficiency quiescent shutdown --schematic`
 on the sources of commit 815286c, with the core as a schematic without wire
 loads, and its offset is
-`signoff sim signoff/comparator_core.toml offset --corner typ,slow,fast --schematic`. The decks of that commit still ran at ngspice's tightened trtol of 1,
-where the regulation, late_supply and restart decks now use its usual 7, which
-moves their figures by less than 0.7 mV. The efficiency, quiescent and
-shutdown decks took trtol 7 in 0344516 too, which moved their figures by at
-most 0.09 of a point, 0.13 uA and 0.002 uA against the clean-clone run of
-30cada3, and every other figure of that run is the same. Block rows have no core and
-give one figure. The model's rows and the controller's rows follow the
-table.
+`signoff sim signoff/comparator_core.toml offset --corner typ,slow,fast --schematic`.
+That schematic still had the margin delay of the first layout, and its decks
+ran at ngspice's tightened trtol of 1 and with the averages and windows of
+their time, so the column only shows where the schematic stood. Block rows
+have no core and give one figure. The model's rows and the controller's rows
+follow the table.
+
 The run ended in SIGNOFF OPEN, so nothing here is signed off. The typical
 corner is tt, VDD 1.2 V, VDDIO 3.3 V, 27 C; slow is ss, 1.08 V, 2.7 V,
 -40 C; fast is ff, 1.32 V, 3.6 V, 85 C. Each figure is the worst over the
@@ -91,47 +94,50 @@ lies.
 
 | Row | Limit | Schematic | Extracted | Where | Bench |
 |---|---|---|---|---|---|
-| Regulation, lowest VOUT (0 and 500 uA) | 1.10 V min | 1.1744 V | 1.1685 V | fast, 500 uA | regulation |
-| Regulation, highest VOUT (0 and 500 uA) | 1.30 V max | 1.2561 V | 1.2535 V | fast, 0 uA | regulation |
-| Whole circuit at 300 uA, lowest VOUT | 1.10 V min | 1.1837 V | 1.1808 V | typical | regulation |
-| Whole circuit at 300 uA, highest VOUT | 1.30 V max | 1.2319 V | 1.2291 V | typical | regulation |
-| Load step 0 to 500 uA and back, lowest VOUT | 1.10 V min | 1.1740 V | 1.1681 V | fast | load_step |
-| Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2509 V | 1.2515 V | fast | load_step |
-| Comparator offset, 3 sigma of 30 samples | 15 mV max | -8.20 / +5.06 mV | -10.87 / +6.20 mV | slow | offset |
-| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 63.32 % | 62.07 % | fast (64.03 % typical) | efficiency |
-| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | 25.43 uA | typical | quiescent |
-| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | 1.463 uA | 1.466 uA | fast | shutdown |
-| Shutdown current with IREF left on | 2 uA max | 1.463 uA | 1.466 uA | fast | shutdown |
-| Wake-up, EN to READY at 300 uA | 4 us max | 1.684 us | 1.712 us | slow | wakeup |
-| Wake-up, lowest VOUT after READY | 1.10 V min | 1.1805 V | 1.1762 V | fast | wakeup |
-| Wake-up, highest VOUT after READY | 1.30 V max | 1.2494 V | 1.2452 V | fast | wakeup |
-| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | 1.1824 V | 1.1789 V | slow | regulation |
-| Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | 1.2430 V | 1.2402 V | slow | regulation |
-| Wake-up at 500 uA, slow, EN to READY | 4 us max | 2.034 us | 2.037 us | slow | wakeup |
-| Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | 1.1812 to 1.2011 V | 1.1809 to 1.1999 V | slow | wakeup |
-| Restart 1 us after a phase A transition, highest | 1.30 V max | 1.2650 V | 1.2650 V | fast | restart |
-| Restart with CF charged to VDDIO, lowest / highest | 1.10 to 1.30 V | 1.1214 / 1.2562 V | 1.1214 / 1.2535 V | fast | restart |
-| Late pad supply, READY after the supply arrives | 0 us min | 0.608 us | 0.585 us | fast | late_supply |
-| Late pad supply, VOUT when READY rises | 1.10 V min | 1.1577 V | 1.1753 V | slow | late_supply |
-| Late pad supply, window after READY | 1.10 to 1.30 V | 1.1576 to 1.2478 V | 1.1752 to 1.2514 V | slow, fast | late_supply |
+| Regulation, lowest VOUT (0 and 500 uA) | 1.10 V min | 1.1744 V | 1.1815 V | fast, 500 uA | regulation |
+| Regulation, highest VOUT (0 and 500 uA) | 1.30 V max | 1.2561 V | 1.2643 V | fast, 0 uA | regulation |
+| Whole circuit at 300 uA, lowest VOUT | 1.10 V min | 1.1837 V | 1.1899 V | typical | regulation |
+| Whole circuit at 300 uA, highest VOUT | 1.30 V max | 1.2319 V | 1.2364 V | typical | regulation |
+| Load step 0 to 500 uA and back, lowest VOUT | 1.10 V min | 1.1740 V | 1.1818 V | fast | load_step |
+| Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2509 V | 1.2518 V | fast | load_step |
+| Comparator offset, 3 sigma of 30 samples | 15 mV max | -8.20 / +5.06 mV | -10.02 / +10.81 mV | slow | offset |
+| Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 63.32 % | 63.98 % | fast (64.36 % typical) | efficiency |
+| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | IQ_TYP uA | typical | quiescent |
+| Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | 1.463 uA | 1.463 uA | fast | shutdown |
+| Shutdown current with IREF left on | 2 uA max | 1.463 uA | 1.463 uA | fast | shutdown |
+| Wake-up, EN to READY at 300 uA | 4 us max | 1.684 us | 1.685 us | slow | wakeup |
+| Wake-up, lowest VOUT after READY | 1.10 V min | 1.1805 V | 1.1884 V | fast | wakeup |
+| Wake-up, highest VOUT after READY | 1.30 V max | 1.2494 V | 1.2567 V | fast | wakeup |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, lowest | 1.10 V min | 1.1824 V | 1.1823 V | slow | regulation |
+| Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | 1.2430 V | 1.2429 V | slow | regulation |
+| Wake-up at 500 uA, slow, EN to READY | 4 us max | 2.034 us | 2.060 us | slow | wakeup |
+| Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | 1.1812 to 1.2011 V | 1.1843 to 1.2040 V | slow | wakeup |
+| Restart 1 us after a phase A transition, highest | 1.30 V max | 1.2650 V | 1.2656 V | fast | restart |
+| Restart with CF charged to VDDIO, lowest / highest | 1.10 to 1.30 V | 1.1214 / 1.2562 V | 1.1214 / 1.2615 V | fast | restart |
+| Late pad supply, READY after the supply arrives | 0 us min | 0.608 us | 0.608 us | fast | late_supply |
+| Late pad supply, VOUT when READY rises | 1.10 V min | 1.1577 V | 1.1585 V | slow | late_supply |
+| Late pad supply, window after READY | 1.10 to 1.30 V | 1.1576 to 1.2478 V | 1.1584 to 1.2475 V | slow, fast | late_supply |
 | Divider trip point at VOUT, 3 sigma of 30 samples | 15 mV max | -4.07 / +4.38 mV (block) | | slow | divider_trip |
 | Level shifter and driver delay, VDDIO 3.6 V, slow | 6 ns max | 4.349 ns (block) | | slow | shifter_delay |
 | The same at sf, VDDIO 3.6 V, -40 C | 6 ns max | 3.676 ns (block) | | sf_cold_3v6 | shifter_delay |
-| Bias start-up from EN, NBIAS and NCAS at 0 V / NCAS at VDD | 1000 ns max | 123 / 117 ns (block) | | slow | bias_startup |
+| Bias start-up from EN to within 1 %, NBIAS and NCAS at 0 V / NCAS at VDD | 1000 ns max | 127 / 122 ns (block) | | slow | bias_startup |
 | Bias overshoot and settling after a 10 % IREF step | 20 %, 500 ns max | 3.69 %, 127 ns (block) | | slow, fast | bias_step |
+| GCLK to CLKD at slow | 4.5 ns max | | 4.12 ns | slow | latch_delay |
+| CLKD after the latest DEC | 1 ns min | | 1.24 ns | slow | latch_delay |
 | Bottom plate through transitions from 0 V | -0.3 V min | **-1.047 V, missed** (block) | | fast | bot_undershoot |
 
 The model's rows come from the real-number model (model/), whose parameters
 the same bench takes from block benches at the row's corner through the
 sign-off netlist (extracted core, schematic blocks). The controller's rows
-come from Icarus and from the stock OpenROAD flow. Each was run once by the
-command in the last column, on the sources of this landing.
+come from Icarus and from the stock OpenROAD flow. All are rows of the same
+clean-clone sign-off, and the last column gives the command that runs each
+alone.
 
 | Row | Limit | Figure | Source | Command |
 |---|---|---|---|---|
-| Model against transistors, mean VOUT at 300 uA, typical | 10 mV max | 0.97 mV (1.2070 against 1.2060 V) | model and extracted | `signoff sim signoff/akane_pump.toml agreement --corner typ --at iload=300e-6` |
-| Offset tolerance, measured mean plus and minus 3 sigma at FB (+6.20 and -10.87 mV), slow, 300 uA | 1.10 to 1.30 V | 1.1733 to 1.2155 V | model, offset of the extracted core | `signoff sim signoff/akane_pump.toml offset_tolerance --corner slow --at iload=300e-6` |
-| Logic bench failures | 0 | 0 of 29200 checks | RTL in the model | `signoff sim signoff/akane_pump.toml logic` |
+| Model against transistors, mean VOUT at 300 uA, typical | 10 mV max | 0.64 mV (1.2149 against 1.2142 V) | model and extracted | `signoff sim signoff/akane_pump.toml agreement --corner typ --at iload=300e-6` |
+| Offset tolerance, measured mean plus and minus 3 sigma at FB (+10.81 and -10.02 mV), slow, 300 uA | 1.10 to 1.30 V | 1.1753 to 1.2219 V | model, offset of the extracted core | `signoff sim signoff/akane_pump.toml offset_tolerance --corner slow --at iload=300e-6` |
+| Logic bench failures | 0 | 0 of 29173 checks | RTL in the model | `signoff sim signoff/akane_pump.toml logic` |
 | Outputs unknown after reset | 0 | 0 | mapped netlist | the same |
 | Setup slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.348 ns (slow) | routed | `signoff sim signoff/akane_pump.toml flow` |
 | Hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.119 ns (fast) | routed | the same |
@@ -139,32 +145,41 @@ command in the last column, on the sources of this landing.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by
 corner with its source, the model's equations and parameters, its records of
-efficiency and load steps, the controller and the macro's area.
+efficiency, load steps and a pad-supply ramp, the controller, the HV stress
+of every whole-circuit bench and the macro's area.
 
-The comparator offset row of the drawn core alone (signoff/comparator_core.toml,
-row core_offset) gives the same -10.87 / +6.21 mV, and that configuration
-passed DRC, LVS and extraction and ended in SIGNOFF PASS. The shifter row at sf
-is the row of signoff/shifter_crossing.toml, which also passed.
+The comparator core is drawn by hand (layout/comparator_core.py): explicit
+device groups at written coordinates, the input pair and the mirror load as
+two-row common centroids (ABBA over BAAB) with dummies, the tail units
+around the reference unit, and the latch and its replica mirrored about one
+axis. Its own configuration (signoff/comparator_core.toml) passed DRC, LVS
+and extraction and ended in SIGNOFF PASS, with row core_offset at the same
+-10.02 / +10.81 mV. Its outline is 39.90 by 45.11 um (1799.9 um2, against
+2650.7 um2 for the first layout) with 127.8 fF of extracted wiring (259.4 fF
+before). The budget of 120 fF is missed and on signoff/pending. A version
+at 118.98 fF passed its own sign-off, but three whole-circuit runs with it
+stopped on a time step, so it is not in use (doc/failures.rst 4.9 and 5.3).
+The shifter row at sf is the row of signoff/shifter_crossing.toml, which also
+passed.
 
-The quiescent figure splits into 21.60 uA of analog supply and 3.82 uA of
-controller current (17.18 uA analog on the schematic). The extracted core
-draws about 3 uA more than its schematic, which is the switching current of
-its wiring. The efficiency figure at the typical corner splits into 64.50 %
-for the analog blocks alone and 5.68 uA of controller current, and the
-shutdown figure into 0.977 uA and 0.489 uA. The controller current comes from
-its mapped netlist as transistors (bench controller_supply) at the activity of
-each run. The quiescent current is averaged over one trip period (11.6 us
-between two PHASE edges), so the pad supply's share (0.31 uA in this run) reads
-either 0 or twice its mean, and the figure carries an uncertainty of about
-1.9 uA (design review C7), well inside the 40 uA limit.
+The quiescent figure splits into IQ_ANALOG uA of analog supply and 3.82 uA of
+controller current. It is averaged over one whole switching cycle, from one
+PHASE edge to the next of the same direction (IQ_CYCLE us), because only an
+entry into phase A draws from VDDIO. The efficiency figure at the typical
+corner splits into 64.83 % for the analog blocks alone and 5.68 uA of
+controller current, and the shutdown figure into 0.974 uA and 0.489 uA. The
+controller current comes from its mapped netlist as transistors (bench
+controller_supply) at the activity of each run. The supply benches repeat a
+run that stops on a time step at trtol 7 once at trtol 1 and print the
+trtol that gave their figures; in this run QUIESCENT_TRTOL.
 
-The regulation bench also prints the largest voltages across any HV device of
-the power stage, for the stress section of the datasheet. They are largest at
-VDDIO 3.6 V and 500 uA, where the extracted run gives 3.66 V gate-source
-and 2.89 V drain-source (slow with VDDIO 3.6 V) and 4.24 V gate-drain
-(fast). The gate-drain figure
-is that of S4 with G4 at VDDIO while BOT is pulled below ground, and belongs
-to the bottom-plate row above, which is open.
+Every whole-circuit bench prints the largest voltages across the four
+switches, the lowest bottom-plate voltage and S2's reverse gate drive, for
+the stress section of the datasheet. The gate-drain voltage of S4 reaches
+4.65 V in the wake-up from VOUT = 0 at fast, with BOT at -1.06 V, and 4.24 V
+in regulation at fast and 500 uA. Both belong to the bottom-plate row above,
+which is open. The restart with CF charged to VDDIO puts 4.23 V across S3's
+gate and drain on its first closure.
 
 ## 3. Repository
 
@@ -217,9 +232,12 @@ installs matplotlib. `make blocks`
 and `make preamp` run the block benches at the typical and slow corners, and
 `make plots` draws the datasheet curves in doc/img from named runs.
 `make records` runs the model's efficiency over pad supply and load at the
-three corners and its 240 us load-step record, checks the efficiency against
-the transistors at 3.0 V and 500 uA, and writes model/records and the
-model's plots. `make logic` runs the logic bench and the reset test alone.
+three corners, its 240 us load-step record and its 100 us pad-supply ramp
+with EN high, checks the efficiency against the transistors at 3.0 V and
+500 uA, and writes model/records and the model's plots. `make logic` runs
+the logic bench and the reset test alone, and `make clock-high` runs the
+slow corner's full-load regulation with the shortest CLK high time of the
+pin table.
 
 On a clean clone of commit 0344516 with an empty HOME, `.ci/run` (which calls
 `make test`) took 21.3 minutes and 144.0 CPU-minutes of user time on an 8-core
