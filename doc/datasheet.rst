@@ -129,7 +129,7 @@ the slow corner) replaces the corner's pad supply and keeps the rest.
 The typ, slow and fast columns below are the hand-drawn comparator core,
 extracted, inside the macro, whose other blocks are schematics with junction
 areas and estimated wire loads, from the ``signoff run`` of ``make test`` on
-a clean clone of commit CI_COMMIT. The last column is the worst over the row's
+a clean clone of commit 7e0a9d7. The last column is the worst over the row's
 corners on the schematic core without wire loads, from
 ``signoff sim signoff/akane_pump.toml regulation load_step wakeup restart late_supply efficiency quiescent shutdown --schematic``
 on the sources of commit 815286c. That schematic still had the margin delay
@@ -159,7 +159,7 @@ Wake-up at 500 uA, EN to READY (us)                    4 max                   2
 Wake-up at 500 uA, lowest VOUT after READY (V)         1.10 min                1.1843              1.1812
 Wake-up at 500 uA, highest VOUT after READY (V)        1.30 max                1.2040              1.2011
 Efficiency at 500 uA, VDDIO 3.0 V, both rails (%)      45 min        64.36     64.36     63.98     63.32
-Quiescent current, no load, both rails (uA)            40 max        IQ_TYP                        21.01
+Quiescent current, no load, both rails (uA)            40 max        25.55                         21.01
 Shutdown current, both rails (uA)                      2 max                             1.463     1.463
 Shutdown current with IREF left on (uA)                2 max                             1.463     1.463
 Comparator offset, lower 3-sigma bound (mV)            -15 min                 -10.02              -8.20
@@ -189,14 +189,14 @@ follows.
 
 * Efficiency at typ: 64.83 % for the analog blocks alone, with 5.68 uA of
   controller current (5.71 uA slow, 7.42 uA fast).
-* Quiescent: IQ_ANALOG uA analog and 3.82 uA controller, of which IQ_VDDIO uA
+* Quiescent: 21.73 uA analog and 3.82 uA controller, of which 2.44 uA
   comes from VDDIO.
 * Shutdown: 0.974 uA analog and 0.489 uA controller.
 
 Both averages run over whole switching cycles, from one PHASE edge to the
 last edge of the same direction, because only an entry into phase A draws
 from VDDIO (doc/failures.rst 4.7). The quiescent window is one cycle of
-about IQ_CYCLE us from 0.3 us after READY. The efficiency windows hold 20 to 25
+about 22.45 us from 0.3 us after READY. The efficiency windows hold 20 to 25
 cycles between 3 and 6 us.
 
 The offset row is specified at the slow corner only. Its 30 seeded samples of
@@ -231,7 +231,7 @@ The shifter and driver delay at the sf crossing (VDD 1.08 V, VDDIO 3.6 V,
 ``signoff run signoff/shifter_crossing.toml`` in the same run. The bottom-plate row, the only
 row that is missed, is described in section 9. The bias start-up rows
 measure the time to within 1 % of the final values. The sign-off of
-CI_COMMIT ended in SIGNOFF OPEN, with that row and the core's wiring budget
+7e0a9d7 ended in SIGNOFF OPEN, with that row and the core's wiring budget
 (section 6) on the list of open items, so no figure in this datasheet is
 signed off.
 
@@ -302,7 +302,7 @@ transition, which was not measured apart. A window of whole cycles can
 still hold part of a longer pattern: at typ the stage of the earlier core
 repeated three cycles of unequal length, and a window that ended inside
 that pattern read about 0.2 of a point off. At no load and 3.3 V the model
-draws 20.82 uA at typ from both rails, against IQ_TYP uA from the
+draws 20.82 uA at typ from both rails, against 25.55 uA from the
 transistors (section 4).
 
 5.4 Load step
@@ -423,7 +423,27 @@ Core current, extracted (uA)    14.6     13.8     16.1     14
 
 The core is drawn by hand (section 10), with 127.8 fF of extracted wiring
 against 259.4 fF for the first layout, whose CLKD came 7.12 ns after the edge
-at slow. The margin stage's delay cap was removed and its foot takes three
+at slow. The two layouts are set side by side below, from the 30cada3
+sign-off for the first and the sign-off of section 4 for the hand-drawn
+core, both extracted.
+
+==========================================  ============  ============
+Figure                                      First layout  Hand-drawn
+==========================================  ============  ============
+Wiring capacitance, all nets (fF)           259.4         127.8
+Wiring on the starved node slow (fF)        6.0           3.4
+Outline (um2)                               2650.7        1799.9
+GCLK to DEC at slow (ns)                    3.44          2.88
+GCLK to CLKD at slow (ns)                   7.12          4.12
+Core current at typ (uA)                    15.8          14.6
+Offset at slow, 3-sigma bounds (mV)         -10.87, 6.20  -10.02, 10.81
+==========================================  ============  ============
+
+The first layout routed every net through channels and Metal4 columns that
+its script computed. The hand-drawn one places each group at written
+coordinates and draws each strap by hand, and the wiring budget of 120 fF
+was met only by a later version (118.98 fF) that is not in use
+(doc/failures.rst 5.3). The margin stage's delay cap was removed and its foot takes three
 bias units, so that CLKD meets its 4.5 ns row at slow. The margin after DEC
 then rests on the 3.4 fF of extracted wiring on the starved node, which moves
 CLKD by about 150 ps per fF, and the schematic without wire loads gives only

@@ -211,8 +211,7 @@ and the fix now in the sources. They are grouped by block.
    usually recovers, which is why the stop follows the step sequence and
    not the circuit. Keeping the large steps out of the clock edges removes
    the trigger: breakpoints every 0.1 ns inside each edge, or a maximum
-   step of 50 ps, ran the stopped deck through. Neither is in the benches
-   yet, because either changes every whole-circuit figure. In an
+   step of 50 ps, ran the stopped deck through. In an
    earlier sign-off run the 127.8 fF core stopped once, in quiescent at
    19.2 us, and every other run went through. After a stop in a resumed run
    ngspice went on with the control block and then waited on its
@@ -222,7 +221,12 @@ and the fix now in the sources. They are grouped by block.
    trtol 1 (tests/test_supply_bench.py), printing the trtol that gave the
    figures. The plain decks that signoff runs itself cannot be repeated
    this way, so the core stays the 127.8 fF layout, with which every one of
-   them ran through.
+   them ran through. The quiescent deck, which stopped with that core too,
+   now carries two sources that load nothing and put a breakpoint every
+   0.1 ns inside each clock edge. It then ran through at trtol 7 in 900 s,
+   against 551 s lost on the stopped run and 1333 s for the repeat at
+   trtol 1, and its figure moved from 25.48 to 25.56 uA. The other decks do
+   not carry them yet, because they would move every whole-circuit figure.
 
 5. Comparator core layout
 =========================

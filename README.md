@@ -72,7 +72,7 @@ that high time and holds VOUT between 1.1851 and 1.2040 V.
 ## 2. Results
 
 The figures below come from two runs. The extracted column is the
-`signoff run` of `make test` on a clean clone of commit CI_COMMIT, which
+`signoff run` of `make test` on a clean clone of commit 7e0a9d7, which
 simulates the hand-drawn comparator core as extracted from its layout
 (capacitance only) inside the macro, whose other blocks are schematics with
 junction areas and estimated wire loads. The schematic column is
@@ -102,7 +102,7 @@ lies.
 | Load step 0 to 500 uA and back, highest VOUT | 1.30 V max | 1.2509 V | 1.2518 V | fast | load_step |
 | Comparator offset, 3 sigma of 30 samples | 15 mV max | -8.20 / +5.06 mV | -10.02 / +10.81 mV | slow | offset |
 | Efficiency at 500 uA, 3.0 V, both rails | 45 % min | 63.32 % | 63.98 % | fast (64.36 % typical) | efficiency |
-| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | IQ_TYP uA | typical | quiescent |
+| Quiescent current, no load, 3.3 V | 40 uA max | 21.01 uA | 25.55 uA | typical | quiescent |
 | Shutdown current, 3.6 V, 1.32 V, 85 C | 2 uA max | 1.463 uA | 1.463 uA | fast | shutdown |
 | Shutdown current with IREF left on | 2 uA max | 1.463 uA | 1.463 uA | fast | shutdown |
 | Wake-up, EN to READY at 300 uA | 4 us max | 1.684 us | 1.685 us | slow | wakeup |
@@ -162,16 +162,17 @@ stopped on a time step, so it is not in use (doc/failures.rst 4.9 and 5.3).
 The shifter row at sf is the row of signoff/shifter_crossing.toml, which also
 passed.
 
-The quiescent figure splits into IQ_ANALOG uA of analog supply and 3.82 uA of
+The quiescent figure splits into 21.73 uA of analog supply and 3.82 uA of
 controller current. It is averaged over one whole switching cycle, from one
-PHASE edge to the next of the same direction (IQ_CYCLE us), because only an
+PHASE edge to the next of the same direction (22.45 us), because only an
 entry into phase A draws from VDDIO. The efficiency figure at the typical
 corner splits into 64.83 % for the analog blocks alone and 5.68 uA of
 controller current, and the shutdown figure into 0.974 uA and 0.489 uA. The
 controller current comes from its mapped netlist as transistors (bench
 controller_supply) at the activity of each run. The supply benches repeat a
 run that stops on a time step at trtol 7 once at trtol 1 and print the
-trtol that gave their figures; in this run QUIESCENT_TRTOL.
+trtol that gave their figures. In this run every one of them ran through at
+trtol 7.
 
 Every whole-circuit bench prints the largest voltages across the four
 switches, the lowest bottom-plate voltage and S2's reverse gate drive, for
@@ -239,12 +240,12 @@ the logic bench and the reset test alone, and `make clock-high` runs the
 slow corner's full-load regulation with the shortest CLK high time of the
 pin table.
 
-On a clean clone of commit 0344516 with an empty HOME, `.ci/run` (which calls
-`make test`) took 21.3 minutes and 144.0 CPU-minutes of user time on an 8-core
-machine (22.0 minutes and 146.1 CPU-minutes for 866c448, whose sources differ
-only in documents), against 23.8 minutes and 136.0 CPU-minutes for 30cada3 before the
-model, logic and flow benches were added. The longest single runs are the
-regulation runs (up to about 9 minutes), the quiescent run (7.8 minutes with
-its controller run), the load-step and wake-up runs (about 7 minutes each)
-and the offset tolerance bench (5.7 minutes, of which 30 offset samples take
-most).
+On a clean clone of commit 7e0a9d7 with an empty HOME and nothing else
+running, `.ci/run` (which calls `make test`) took 27.0 minutes and
+166.4 CPU-minutes of user time on an 8-core machine, against 22.3 minutes
+and 150.7 CPU-minutes for 9fd7c86 before this issue's benches. The quiescent
+run now covers a whole switching cycle (15.2 minutes with its controller run)
+and the no-load restart runs until its first closure (7.4 minutes). The other
+long runs are the no-load regulation runs (up to 7.6 minutes), the load-step
+and wake-up runs (up to 8.7 and 7.7 minutes) and the offset tolerance bench
+(6.7 minutes, of which 30 offset samples take most).
