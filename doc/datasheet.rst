@@ -72,6 +72,11 @@ the stage can lift VOUT past the check point, near 2.4 V of VDDIO, where a
 load step can take VOUT out of the window (section 5.5). IREF may stay on in
 shutdown, since a switch at the pin opens its path while EN is low.
 
+A first enable after power-up finds CF discharged. If VOUT is then still
+held near 1.2 V at light load, by another supply or by charge left on the
+output capacitor, the first closure lifts VOUT above 1.30 V and READY rises
+with VOUT above the window, so this case fails.
+
 The comparator's delayed clock CLKD rises only while GCLK is high, so CLK
 must be high for at least 7 ns at half VDD. CLKD follows the latch's own
 decision by a margin delay, and a timeout gives it when the latch stays
@@ -177,10 +182,11 @@ Late pad supply, lowest VOUT after READY (V)           1.10 min      1.2256    1
 Late pad supply, highest VOUT after READY (V)          1.30 max      1.2366    1.2075    1.2462    1.2478
 =====================================================  ============  ========  ========  ========  =========
 
-The regulation rows hold VOUT over the last 2 us of a run started at 1.2 V.
-A run ends 0.5 us after the first transition that comes 2 us or more after
-READY, so even at no load its window holds a transition. The load step has
-10 ns edges. In the restart rows EN falls for 1 us, once right after a phase A
+The regulation rows hold VOUT over the last 2 us of a run started at 1.2 V
+with CF as phase A leaves it (TOP at VDDIO, BOT at VOUT). A run ends 0.5 us
+after the first transition that comes 2 us or more after READY, so even at
+no load its window holds a transition. The load step has 10 ns edges. In
+the restart rows, at no load, EN falls for 1 us, once right after a phase A
 transition and once with CF charged to VDDIO by leakage. In the late supply
 rows the pad supply is absent until 3.5 us after EN, and READY must not rise
 before it arrives.

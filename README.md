@@ -51,6 +51,11 @@ EN must be held low while VDD ramps up and until VDD is within its range.
 The controller's flip-flops are cleared only by a low EN, so an EN that is
 already high when VDD arrives can leave READY high or skip the soft-start.
 
+A first enable after power-up finds CF discharged. If VOUT is then still
+held near 1.2 V at light load, by another supply or by charge left on the
+output capacitor, the first closure lifts VOUT above 1.30 V and READY rises
+with VOUT above the window, so this case fails.
+
 EN must also stay low until VDDIO is within its range. With EN high during
 a slow pad-supply ramp, the stage starts once its drivers work, and READY
 rises as soon as a 2:1 stage can lift VOUT past the check point, with VDDIO
@@ -115,9 +120,9 @@ lies.
 | Regulation at VDDIO 3.6 V, 500 uA, slow, highest | 1.30 V max | 1.2430 V | 1.2422 V | slow | regulation |
 | Wake-up at 500 uA, slow, EN to READY | 4 us max | 2.034 us | 2.036 us | slow | wakeup |
 | Wake-up at 500 uA, slow, window after READY | 1.10 to 1.30 V | 1.1812 to 1.2011 V | 1.1825 to 1.2029 V | slow | wakeup |
-| Restart 1 us after a phase A transition, highest | 1.30 V max | 1.2650 V | 1.2650 V | fast | restart |
-| Restart with CF charged to VDDIO, lowest / highest | 1.10 to 1.30 V | 1.1214 / 1.2562 V | 1.1214 / 1.2615 V | fast | restart |
-| Restart with CF charged to VDDIO, S3's gate-drain voltage | 3.6 V max | | **4.225 V, missed** | fast | restart |
+| Restart 1 us after a phase A transition, no load, highest | 1.30 V max | 1.2650 V | 1.2650 V | fast | restart |
+| Restart with CF charged to VDDIO, no load, lowest / highest | 1.10 to 1.30 V | 1.1214 / 1.2562 V | 1.1214 / 1.2615 V | fast | restart |
+| Restart with CF charged to VDDIO, no load, S3's gate-drain voltage | 3.6 V max | | **4.225 V, missed** | fast | restart |
 | Late pad supply, READY after the supply arrives | 0 us min | 0.608 us | 0.608 us | fast | late_supply |
 | Late pad supply, VOUT when READY rises | 1.10 V min | 1.1577 V | 1.1420 V | slow | late_supply |
 | Late pad supply, window after READY | 1.10 to 1.30 V | 1.1576 to 1.2478 V | 1.1418 to 1.2462 V | slow, fast | late_supply |
